@@ -58,9 +58,14 @@ def own_netlist(folder):
     return path
 
 
-def deck(header, netlist, ph, period, conversions, electrode=None, extra_save=()):
-    """The channel deck at one pH. electrode: [(t, volts)] steps of the reference electrode (PWL)."""
-    stop = T0 + (2 * conversions + stagerule.STAGES + 2) * period / 2
+def deck(header, netlist, ph, period, conversions, electrode=None, gate_step=None, extra_save=()):
+    """The channel deck at one pH, long enough for samples 0 .. conversions-1 to leave stage 8.
+
+    electrode: [(t, volts)] steps of the reference electrode (PWL), else 0.9 V.
+    gate_step: (t, volts): a step at t of a source in series with the ISFET's gate only (a pH step
+    of the sensor: -53 mV per pH, the model's own law), else none.
+    """
+    stop = T0 + (2 * conversions + stagerule.STAGES + 0.5) * period / 2
     includes = [f".include {ROOT / 'cells' / name}.spice" for name in LEVELS] + [f".include {ROOT / 'models' / name}.spice" for name in MODELS]
     d = " ".join(digit_nodes())
     if electrode:
@@ -68,6 +73,11 @@ def deck(header, netlist, ph, period, conversions, electrode=None, extra_save=()
         vel = f"Vel el_src 0 pwl({pwl})"
     else:
         vel = f"Vel el_src 0 {ELECTRODE_V}"
+    if gate_step:
+        t, volts = gate_step
+        vstep = f"* pH step of the ISFET at {t:.6g} s\nVstep vg gis pwl(0 0 {t:.6g} 0 {t + EDGE:.6g} {volts:.6g})"
+    else:
+        vstep = "Vstep vg gis 0"
     saves = " ".join(["v(clk)"] + [f"v({n})" for n in digit_nodes()] + ["i(vdd)"] + list(extra_save))
     return f"""* cadphlog channel at pH {ph}, clock period {period * 1e9:g} ns
 .include {header}
@@ -84,8 +94,9 @@ Rclk clk_src clk 1k
 {vel}
 Rel el_src vg 10k
 Cel vg 0 10p
-Xis isd vg src 0 cph_isfet ph={{ph}}
-Xre rfd vg src 0 cph_refet
+{vstep}
+Xis isd gis src src cph_isfet ph={{ph}}
+Xre rfd vg src src cph_refet
 Xch vdd 0 clk isd rfd src {d} cph_channel
 .control
 set num_threads=1

@@ -1,0 +1,3 @@
+* placeholder: cph_readout not drawn up yet
+.subckt cph_readout VDD VSS
+.ends cph_readout

@@ -1,0 +1,86 @@
+* cph_stage: one 1.5-bit stage of the logarithmic pipeline.
+*   d = [I >= IL] + [I >= IH] (IL = 300 nA, IH = 600 nA), given as the thermometer pair D1 D0
+*   (00, 01, 11: d = D0 + D1); the residue I^2 / Isq with Isq = 100 nA x 4^d (100, 400, 1600 nA)
+*   is sunk at OUT from the next stage's IN.
+* Ports:
+*   VDD, VSS  supply (1.62 .. 1.98 V)
+*   IN    the stage SOURCES the signal current (100 nA .. 1.6 uA) that the previous stage (or the
+*         readout) pulls out of it: cph_copier's storage device while sampling, its replica diode
+*         while holding.
+*   OUT   the stage SINKS the residue I^2/Isq from the next stage's IN (cph_squarer IOUT).
+*   IB    cph_bias output: sinks 400 nA (tt) from the stage's pfet diode MPD; every local current
+*         (IL, IH, the three Isq, the helper and cascode biases) is a copy of it, so the stage is
+*         ratiometric to the one reference.
+*   SMP, SMPB  sample phase and its complement (PH1/PH1B for odd stages, PH2/PH2B for even).
+*   D0, D1     latched digits [I >= IL], [I >= IH]: kit latches transparent while SMP is high,
+*              holding from its falling edge through the next phase.
+* Changed from the plan's port list: HLD and HLDB are not used (the copier steers IN with SMP and
+* its own delayed copies), so they are left out.
+* Unit device of every pfet mirror: pfet_01v8_lvt W/L 0.84/4 for 100 nA, i.e. 476 nA/sq, inversion
+* coefficient about 9 at tt (Ispec 53.8 nA/sq, build/tables/summary.csv): moderate inversion for
+* a lower gm/ID (better current matching than weak inversion) with |VGS| about 0.58 V tt, 0.70 V ss,
+* so every leg keeps more than 0.15 V of VSD(sat) margin into ports at 1.0 V or lower at 1.62 V.
+* Every leg repeats the unit as fingers (W = k x 0.84, nf = k): equal finger widths, so the
+* ratios 1 : 3 : 12 (Isq) and 3 : 6 (IL, IH) are set by finger count alone.
+.subckt cph_stage VDD VSS IN OUT IB SMP SMPB D0 D1
+* --- local bias --------------------------------------------------------------------------
+* MPD: 4 units (400 nA from IB), the diode every pfet leg copies.
+XMPD IB IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=3.36 L=4 nf=4 ad=0.4872 as=0.4872 pd=4.52 ps=4.52
+* Isq legs: 1 unit always on, 3 units switched by D0, 12 units switched by D1.
+XMQ0 IREF IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.84 L=4 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMQ1 Q1 IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2.52 L=4 nf=3 ad=0.3654 as=0.3654 pd=3.39 ps=3.39
+XMQ2 Q2 IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10.08 L=4 nf=12 ad=1.4616 as=1.4616 pd=13.56 ps=13.56
+* Steering pairs (pfet_01v8 W/L 0.42/0.15, minimum: about 0.1 V of drop at 1.2 uA with 1.8 V of
+* drive): a leg goes to the squarer's IREF when its digit is 1, to the dump (VSS) when it is 0.
+XSQ1A Q1 D0B IREF VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSQ1B Q1 D0 VSS VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSQ2A Q2 D1B IREF VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XSQ2B Q2 D1 VSS VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* Comparator references: IL = 3 units, IH = 6 units, sourced into the comparators' IREF.
+XMRL RL IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2.52 L=4 nf=3 ad=0.3654 as=0.3654 pd=3.39 ps=3.39
+XMRH RH IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=5.04 L=4 nf=6 ad=0.7308 as=0.7308 pd=6.78 ps=6.78
+* Helper bias: 4 units (400 nA) into the nfet diode MNB (W/L 2/4, the squarer's VBH recipe).
+XMVB VBH IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=3.36 L=4 nf=4 ad=0.4872 as=0.4872 pd=4.52 ps=4.52
+XMNB VBH VBH VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Copier cascode bias: MNC copies MNB (400 nA) out of MPC, the copier's VCP recipe (pfet_01v8_lvt
+* diode W/L 0.42/2, |VGS| about 0.75 V at 400 nA tt: strong inversion for a cascode bias).
+XMNC VCP VBH VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPC VCP VCP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* --- signal path ----------------------------------------------------------------------------
+XCP VDD VSS IN OUTS OUTC SMP SMPB VCP cph_copier
+XSQ VDD VSS OUTS IREF OUT VBH cph_squarer
+* Splitter: OUTC into the nfet diode MSD; MSL and MSH sink equal copies from the comparators'
+* inputs. nfet_01v8 W/L 2/2: inversion coefficient 0.04 .. 0.9 over 100 nA .. 2.1 uA (Ispec
+* 1.17 uA/sq tt), VGS at most about 0.6 V; L = 2 for a small VDS error between diode and copies.
+XMSD OUTC OUTC VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSL CL OUTC VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSH CH OUTC VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* --- decision ---------------------------------------------------------------------------------
+XCL VDD VSS CL RL OL cph_comparator
+XCH VDD VSS CH RH OH cph_comparator
+* Kit latches (transistor level), transparent while SMP is high.
+XLL OL SMP VSS VSS VDD VDD D0 sky130_fd_sc_hd__dlxtp_1
+XLH OH SMP VSS VSS VDD VDD D1 sky130_fd_sc_hd__dlxtp_1
+* Digit complements for the steering pairs (minimum inverters).
+XI0P D0B D0 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XI0N D0B D0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XI1P D1B D1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XI1N D1B D1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* --- estimated wire loads (stage about 100 um across: 5 fF on long nets, 2 fF on local ones) ---
+Cw_IB IB VSS 5f
+Cw_IREF IREF VSS 5f
+Cw_Q1 Q1 VSS 2f
+Cw_Q2 Q2 VSS 2f
+Cw_RL RL VSS 2f
+Cw_RH RH VSS 2f
+Cw_VBH VBH VSS 5f
+Cw_VCP VCP VSS 5f
+Cw_CL CL VSS 2f
+Cw_CH CH VSS 2f
+Cw_OL OL VSS 2f
+Cw_OH OH VSS 2f
+Cw_D0 D0 VSS 5f
+Cw_D1 D1 VSS 5f
+Cw_D0B D0B VSS 2f
+Cw_D1B D1B VSS 2f
+.ends cph_stage

@@ -1,0 +1,153 @@
+"""The transfer bench: the whole channel on transistors at pH 4 to 10, one ngspice run a pH point.
+
+Each run starts from its own operating point at its pH and converts at the clock period; the code
+of the pH is the settled code of the last four conversions before the step (digits.settled_code).
+Then, on a stated clock edge, the electrode's pH steps to the far end of the range (to 10 from pH 4
+to 6, to 4 from pH 7 to 10), and the first sample belonging to the new pH is judged against the
+settled code of that end's own run: a channel too slow to follow an array scan shows there.
+
+The step: at the falling clock edge E(2m-1), half a period before stage 1 samples sample m (the
+first sample of the new pH), a source in series with the ISFET's gate moves it by -53 mV per pH
+(the ISFET model's own law), so sample m is read after half a period of readout settling.
+
+Printed (name = number): code_ph4 .. code_ph10, err_lsb (worst code error after the two-point
+correction from the pH 4 and pH 10 codes), err_ph (where), power_uw (mean supply power over the
+settled conversions, worst pH point), margin_low_codes and margin_high_codes (codes at pH 4 and
+pH 10 from the ends), step_err_lsb (worst first-code error after the steps), run_s_ph4 .. (each
+run's time). A run that fails, or a waveform that can't be read, ends the bench with exit status 1
+and no figure for it.
+
+    python3 -m cadphlog.transfer --signoff                   # under the sign-off tool (command bench)
+    python3 -m cadphlog.transfer --corner tt --out DIR       # by hand, with its own header
+"""
+
+import argparse
+import concurrent.futures
+import os
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+from . import channel, digits, linearity, power, stagerule, waveform
+
+PHS = [4, 5, 6, 7, 8, 9, 10]
+SETTLED = 4          # conversions whose codes give the pH's code
+BEFORE_STEP = 5      # samples 0..4 at the run's own pH (sample 0 starts from the operating point)
+AFTER_STEP = 2       # samples m, m+1 at the new pH
+MV_PER_PH = 0.053
+
+
+def far_end(ph):
+    return PHS[-1] if ph < 7 else PHS[0]
+
+
+def step_time(edges_t0, period, m):
+    """The falling clock edge E(2m-1) by the bench's clock (first rise at T0)."""
+    return edges_t0 + (2 * m - 1) * period / 2
+
+
+def run_one(folder, header, netlist, ph, period, minutes):
+    """One channel run; returns (seconds, log path). Raises RuntimeError when ngspice fails."""
+    folder.mkdir(parents=True, exist_ok=True)
+    m = BEFORE_STEP
+    t_step = step_time(channel.T0, period, m)
+    shift = -MV_PER_PH * (far_end(ph) - ph)
+    deck = channel.deck(header, netlist, ph, period, BEFORE_STEP + AFTER_STEP, gate_step=(t_step, shift))
+    (folder / "transfer.sp").write_text(deck)
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    log = folder / "run.log"
+    start = time.monotonic()
+    with open(log, "w") as out:
+        try:
+            done = subprocess.run(["ngspice", "-b", "transfer.sp"], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
+                                  timeout=minutes * 60, env=dict(os.environ, OMP_NUM_THREADS="1"))
+        except subprocess.TimeoutExpired:
+            raise RuntimeError(f"pH {ph}: ngspice ran over {minutes} minutes; see {log}") from None
+    seconds = time.monotonic() - start
+    text = log.read_text(errors="replace")
+    if done.returncode != 0 or "simulation(s) aborted" in text or "Timestep too small" in text:
+        raise RuntimeError(f"pH {ph}: ngspice failed (exit {done.returncode}); see {log}")
+    with open(log, "a") as out:
+        out.write(f"\ntransfer run time at pH {ph}: {seconds:.1f} s\n")
+    return seconds
+
+
+def judge(folder, ph, vdd, period):
+    """(settled code, first code after the step, power in W) from one run's waveform."""
+    wave = waveform.read(folder / "wave.txt", ["clk", "i(vdd)"] + channel.digit_nodes())
+    conversions = digits.codes(wave, vdd)
+    before = [c for c in conversions if c[0] < BEFORE_STEP]
+    after = [c for c in conversions if c[0] == BEFORE_STEP]
+    if len(before) < BEFORE_STEP or not after:
+        raise waveform.WaveformError(f"pH {ph}: {len(conversions)} complete conversions, {BEFORE_STEP + 1} needed")
+    code = digits.settled_code(before, SETTLED)
+    edges = digits.clock_edges(wave["time"], wave["clk"], vdd)
+    first = BEFORE_STEP - SETTLED
+    supply = [-i for i in wave["i(vdd)"]]
+    watts = power.average_power(wave["time"], supply, vdd, edges[2 * first], edges[2 * BEFORE_STEP])
+    return code, after[0][2], watts
+
+
+def figures(results):
+    """Printed figures from {pH: (code, code after step, watts)}."""
+    codes = {ph: r[0] for ph, r in results.items()}
+    worst, where, _ = linearity.two_point_error(sorted(codes.items()))
+    out = {f"code_ph{ph}": codes[ph] for ph in sorted(codes)}
+    out["err_lsb"] = abs(worst)
+    out["err_ph"] = where
+    out["power_uw"] = max(r[2] for r in results.values()) * 1e6
+    out["margin_low_codes"] = codes[PHS[0]]
+    out["margin_high_codes"] = 255 - codes[PHS[-1]]
+    out["step_err_lsb"] = max(abs(r[1] - codes[far_end(ph)]) for ph, r in results.items())
+    return out
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--signoff", action="store_true", help="take header, netlist, folder and corner from the sign-off tool")
+    parser.add_argument("--corner", default="tt", choices=sorted(channel.CORNERS))
+    parser.add_argument("--out", default="build/channel")
+    parser.add_argument("--period", type=float, default=1e-6)
+    parser.add_argument("--ph", type=float, nargs="*", default=PHS)
+    parser.add_argument("--jobs", type=int, default=7)
+    parser.add_argument("--minutes", type=float, default=10)
+    args = parser.parse_args(argv)
+    if args.signoff:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    else:
+        folder = Path(args.out).resolve()
+        folder.mkdir(parents=True, exist_ok=True)
+        header, vdd = channel.own_header(folder, args.corner)
+        netlist = channel.own_netlist(folder)
+    phs = [int(p) if float(p).is_integer() else p for p in args.ph]
+    failures, results = [], {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=min(args.jobs, len(phs))) as pool:
+        futures = {pool.submit(run_one, folder / f"ph{ph}", header, netlist, ph, args.period, args.minutes): ph for ph in phs}
+        for future in concurrent.futures.as_completed(futures):
+            ph = futures[future]
+            try:
+                seconds = future.result()
+                print(f"run_s_ph{ph} = {seconds:.1f}", flush=True)
+                results[ph] = judge(folder / f"ph{ph}", ph, vdd, args.period)
+                print(f"# pH {ph}: code {results[ph][0]}, first code after the step {results[ph][1]}, "
+                      f"{results[ph][2] * 1e6:.1f} uW", flush=True)
+            except (RuntimeError, waveform.WaveformError, ValueError) as error:
+                failures.append(str(error))
+                print(f"# {error}", file=sys.stderr, flush=True)
+    if failures:
+        print(f"# transfer: {len(failures)} of {len(phs)} runs failed", file=sys.stderr)
+        return 1
+    if sorted(results) != PHS:
+        for ph in sorted(results):
+            print(f"code_ph{ph} = {results[ph][0]}")
+        return 0
+    for name, value in figures(results).items():
+        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,84 @@
+"""The figures of the transfer and rejection benches from known codes."""
+
+import pytest
+
+import synth
+from cadphlog import rejection, transfer, stagerule as sr
+from cadphlog.waveform import WaveformError
+
+
+def results(codes, after=None, watts=None):
+    after = after or {}
+    watts = watts or {}
+    return {ph: (code, after.get(ph, codes[transfer.far_end(ph)]), watts.get(ph, 100e-6)) for ph, code in codes.items()}
+
+
+LINE = {ph: 20 + 36 * (ph - 4) for ph in range(4, 11)}  # 20, 56, ..., 236
+
+
+def test_transfer_figures_known_line():
+    fig = transfer.figures(results(LINE))
+    assert fig["err_lsb"] == 0
+    assert fig["code_ph4"] == 20 and fig["code_ph10"] == 236
+    assert fig["margin_low_codes"] == 20 and fig["margin_high_codes"] == 19
+    assert fig["step_err_lsb"] == 0
+    assert fig["power_uw"] == pytest.approx(100)
+
+
+@pytest.mark.parametrize("ph, delta", [(6, 5), (6, -5), (8, 5), (9, -4)])
+def test_transfer_worst_error_either_sign(ph, delta):
+    codes = dict(LINE)
+    codes[ph] += delta
+    fig = transfer.figures(results(codes))
+    assert fig["err_lsb"] == abs(delta) and fig["err_ph"] == ph
+
+
+def test_transfer_worst_power_and_step_both_orders():
+    for a, b in ((90e-6, 180e-6), (180e-6, 90e-6)):
+        fig = transfer.figures(results(LINE, watts={5: a, 9: b}))
+        assert fig["power_uw"] == pytest.approx(180)
+    for a, b in ((2, 7), (7, 2)):
+        # pH 5 steps to pH 10, pH 9 to pH 4
+        fig = transfer.figures(results(LINE, after={5: LINE[10] - a, 9: LINE[4] + b}))
+        assert fig["step_err_lsb"] == 7
+
+
+def test_transfer_step_goes_to_far_end():
+    assert [transfer.far_end(ph) for ph in range(4, 11)] == [10, 10, 10, 4, 4, 4, 4]
+    # the step lands on a falling clock edge, half a period before stage 1 samples sample m
+    assert transfer.step_time(0.2e-6, 1e-6, 5) == pytest.approx(0.2e-6 + 4.5e-6)
+
+
+def conversions(codes):
+    return [(n, None, c) for n, c in enumerate(codes)]
+
+
+def test_rejection_shift_known_and_signs():
+    base = [0, 128, 128, 128]
+    assert rejection.shift(conversions(base + [0, 129, 129, 129] + [0, 128, 128, 128]))[1] == 1
+    assert rejection.shift(conversions(base + [0, 128, 128, 128] + [0, 125, 125, 125]))[1] == 3
+    assert rejection.shift(conversions(base + [0, 131, 131, 131] + [0, 126, 126, 126]))[1] == 3
+    assert rejection.shift(conversions(base + [0, 126, 126, 126] + [0, 131, 131, 131]))[1] == 3
+
+
+def test_rejection_refuses_short_or_unsettled():
+    with pytest.raises(WaveformError):
+        rejection.shift(conversions([0, 128, 128, 128, 0, 128, 128]))
+    with pytest.raises(WaveformError):
+        rejection.shift(conversions([0, 128, 140, 128] + [0, 128, 128, 128] * 2))
+
+
+def test_rejection_main_on_waveforms(tmp_path, capsys):
+    # 400 nA is code 128, 420 nA is code 131 (256 log16(4.2) = 131.4)
+    currents = [400e-9] * 4 + [420e-9] * 4 + [400e-9] * 4
+    synth.write(tmp_path / "wave.txt", currents)
+    assert rejection.main([str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "code_nominal = 128" in out and "shift_lsb = 3" in out
+    assert sr.code_of_digits(sr.ideal_digits(420e-9)) == 131
+
+
+def test_rejection_main_missing_and_garbled(tmp_path):
+    assert rejection.main([str(tmp_path)]) == 1
+    (tmp_path / "wave.txt").write_text("time v(clk)\n0 0\n1e-9 zz\n")
+    assert rejection.main([str(tmp_path)]) == 1

@@ -69,13 +69,13 @@ def test_rejection_refuses_short_or_unsettled():
 
 
 def test_rejection_main_on_waveforms(tmp_path, capsys):
-    # 400 nA is code 128, 420 nA is code 131 (256 log16(4.2) = 131.4)
+    # 400 nA is code 128; 420 nA is 256 log16(4.2) = 131.4, which the digits round to 132
     currents = [400e-9] * 4 + [420e-9] * 4 + [400e-9] * 4
     synth.write(tmp_path / "wave.txt", currents)
     assert rejection.main([str(tmp_path)]) == 0
     out = capsys.readouterr().out
-    assert "code_nominal = 128" in out and "shift_lsb = 3" in out
-    assert sr.code_of_digits(sr.ideal_digits(420e-9)) == 131
+    assert sr.code_of_digits(sr.ideal_digits(420e-9)) == 132
+    assert "code_nominal = 128" in out and "code_plus = 132" in out and "shift_lsb = 4" in out
 
 
 def test_rejection_main_missing_and_garbled(tmp_path):

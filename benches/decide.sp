@@ -25,7 +25,9 @@ XB5 pc pr VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 p
 XB6 ir vcp pc VDD sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Vcp vcp VSS {vdd-1.2}
 Vmr ir iref 0
-XC VDD VSS iin iref OUT cph_comparator
+* the comparator's own supply through a 0 V source, to report its current
+Vcc VDD vddc 0
+XC vddc VSS iin iref OUT cph_comparator
 XL OUT VDD VSS VSS VDD VDD q sky130_fd_sc_hd__dlxtp_1
 .ends
 
@@ -35,7 +37,7 @@ XH vdd 0 outh ih_ir ih_rr fixture iref=600n
 
 .control
 set num_threads=1
-save v(outl) v(outh) v(vdd) vdd#branch v.xl.vmi#branch v.xl.vmr#branch v.xh.vmi#branch v.xh.vmr#branch
+save v(outl) v(outh) v(vdd) vdd#branch v.xl.vmi#branch v.xl.vmr#branch v.xh.vmi#branch v.xh.vmr#branch v.xl.vcc#branch v.xh.vcc#branch
 tran 0.2n 4u
 let vd = v(vdd)[0]
 let vh = vd/2
@@ -72,13 +74,13 @@ let dlp = (tlp - 1.001u)*1e9
 let dlm = (tlm - 3.001u)*1e9
 let dhp = (thp - 1.001u)*1e9
 let dhm = (thm - 3.001u)*1e9
-let okl = (lpre1 < vlo) & (lend1 > vhi) & (lpre3 > vhi) & (lend3 < vlo)
-let okh = (hpre1 < vlo) & (hend1 > vhi) & (hpre3 > vhi) & (hend3 < vlo)
+let okl = (lpre1 lt vlo) & (lend1 gt vhi) & (lpre3 gt vhi) & (lend3 lt vlo)
+let okh = (hpre1 lt vlo) & (hend1 gt vhi) & (hpre3 gt vhi) & (hend3 lt vlo)
 let worst = max(max(dlp, dlm), max(dhp, dhm))
-if (okl = 0) | (okh = 0)
+if (okl eq 0) | (okh eq 0)
   let worst = 1e3
 end
-if worst < 0
+if worst lt 0
   let worst = 1e3
 end
 let xl_pos_pct = (il1/rl1 - 1)*100
@@ -93,9 +95,15 @@ echo "input_il_pos_pct = $&xl_pos_pct"
 echo "input_il_neg_pct = $&xl_neg_pct"
 echo "input_ih_pos_pct = $&xh_pos_pct"
 echo "input_ih_neg_pct = $&xh_neg_pct"
-meas tran iddavg avg vdd#branch from=0.5u to=0.99u
-let pw = -iddavg*vd*1e6
-echo "supply_uw_far = $&pw"
+* comparator supply current, far below (0.5 us .. 0.99 us) and far above (2.5 us .. 2.99 us) each reference
+meas tran icl1 avg v.xl.vcc#branch from=0.5u to=0.99u
+meas tran icl2 avg v.xl.vcc#branch from=2.5u to=2.99u
+meas tran ich1 avg v.xh.vcc#branch from=0.5u to=0.99u
+meas tran ich2 avg v.xh.vcc#branch from=2.5u to=2.99u
+let pwl = max(icl1, icl2)*vd*1e6
+let pwh = max(ich1, ich2)*vd*1e6
+echo "power_il_uw = $&pwl"
+echo "power_ih_uw = $&pwh"
 echo "delay_ns = $&worst"
 .endc
 .end

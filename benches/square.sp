@@ -1,8 +1,10 @@
 * square: cph_squarer law, IOUT against IIN^2/IREF for IREF = 100, 400, 1600 nA (DC, .op loop)
 * The squarer is fed by cph_copier in sample mode (bench current through 1 Gohm), IREF comes from
 * a pfet mirror (bench), IOUT is sunk from a second cph_copier in sample mode. IIN, IREF and IOUT
-* are measured by 0 V sources at the squarer's ports. Prints err_pct (IOUT 100 nA .. 1.6 uA, nine
-* log-spaced points a IREF) and err_pct_ext (the same up to 2.1 uA), in %.
+* are measured by 0 V sources at the squarer's ports. The input is set from the measured IREF
+* (the bench mirror runs about 13 % high), so IOUT spans 100 nA .. 1.6 uA at every IREF. Prints
+* err_pct (IOUT 100 nA .. 1.6 uA, nine log-spaced points a IREF) and err_pct_ext (the same up to
+* 2.1 uA), in %, and each point's signed error on a "point" line (no '=' there).
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/cph_copier.spice
 .include ../cells/cph_squarer.spice
@@ -58,28 +60,52 @@ let refs[2]=1600e-9
 let worst = 0
 let worstx = 0
 let bad = 0
+let badx = 0
 let gain = 1
+* every vector used after an .op is created here first, in the const plot (a vector first
+* created after an .op lives in that op's plot and vanishes at the next one)
+let k = 0
+let irm = 0
+let ii = 0
+let it = 0
+let ir = 0
+let mi = 0
+let mr = 0
+let mo = 0
+let e = 0
+let es = 0
 let kr = 0
 while kr < 3
   let ir = refs[kr]
   alter IRB dc = $&ir
+  let ii = sqrt(targ[0]*ir)/gain
+  alter IIN dc = $&ii
+  op
+  let irm = i(VMR)
+  let gain = i(VMI)/ii
   let k = 0
   while k < 11
     let it = targ[k]
-    let ii = sqrt(it*ir)/gain
+    let ii = sqrt(it*irm)/gain
     alter IIN dc = $&ii
     op
     let mi = i(VMI)
     let mr = i(VMR)
     let mo = i(VMO)
     * validity: a failed .op leaves the last plot's values; the measured input must follow
-    * this point's bench current (adjacent points differ by 19 %), IREF its bench current,
+    * this point's bench current (adjacent points differ by 19 %), IREF within 50 % of its bench current (the bench mirror has its own mismatch),
     * and every port current must be positive
-    if (mi <= 0) | (mr <= 0) | (mo <= 0) | (abs(mi/(ii*gain) - 1) > 0.08) | (abs(mr/ir - 1) > 0.3)
-      let bad = bad + 1
+    if (mi <= 0) | (mr <= 0) | (mo <= 0) | (abs(mi/(ii*gain) - 1) > 0.08) | (abs(mr/ir - 1) > 0.5)
+      echo "invalid point iref $&ir target $&it iin $&mi"
+      if k < 9
+        let bad = bad + 1
+      else
+        let badx = badx + 1
+      end
     end
     let gain = mi/ii
-    let e = abs(mo/(mi*mi/mr) - 1)*100
+    let es = (mo/(mi*mi/mr) - 1)*100
+    let e = abs(es)
     if k < 9
       if e > worst
         let worst = e
@@ -88,16 +114,19 @@ while kr < 3
     if e > worstx
       let worstx = e
     end
-    echo "point iref_na = $&ir iin_na = $&mi iout_na = $&mo err = $&e"
+    echo "point iref $&mr iin $&mi iout $&mo err_signed_pct $&es"
     let k = k + 1
   end
   let kr = kr + 1
 end
 if bad > 0
   let worst = 999
+end
+if bad + badx > 0
   let worstx = 999
 end
 echo "invalid_points = $&bad"
+echo "invalid_points_ext = $&badx"
 echo "err_pct_ext = $&worstx"
 echo "err_pct = $&worst"
 .endc

@@ -8,7 +8,10 @@
 *              (node at VDD - |VGS,p|, 0.5 V .. 1.3 V); cascoded, so its current is
 *              held while that node moves.
 * Bias needs: none (self-biased); starts from a slow supply ramp through MS1..MS3.
-* Sizes from tt 27 C kit sweeps in the front-end run folder (VDS 0.3 V):
+* Sizes from tt 27 C kit sweeps (VDS 0.3 V); the project's tables (make tables) agree: nfet_01v8
+* tt n 1.44, Ispec 1.17 uA/sq, gm/ID at most 26.8 /V (ss 29.5, ff 23.4). Corners (.op, final):
+* IB 398 nA tt, 326 nA ss_cold, 516 nA ff_hot; MN1 gm/ID 23.4, 25.5, 20.7 /V (88 % of the
+* weak-inversion maximum at ff_hot).
 *   nfet_01v8 W/L 8/1: gm/ID 23.5 /V at 400 nA (max 27.1), n 1.43 at 10 nA .. 1.65 at 400 nA.
 *   nfet_01v8 W/L 64/1 (nf 8): gm/ID 25.3 /V at 400 nA, so MN2 stays in weak inversion.
 .subckt cph_bias VDD VSS IB1 IB2 IB3 IB4 IB5 IB6 IB7 IB8 IB9 IB10
@@ -18,11 +21,13 @@ XMN1 N1 N1 VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58
 * MN2: K = 8 units (W/L 64/1, 8 fingers); isolated p-well (deep nwell), body tied to its
 *      source NR, so the loop gives I R = n UT ln K (the architecture's law).
 XMN2 PG N1 NR NR sky130_fd_pr__nfet_01v8 W=64 L=1 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
-* R: 4 x res_high_po_0p35, L 48 um each (about 196 kohm in all) sets 400 nA at tt.
-XR1 NR NR1 VSS sky130_fd_pr__res_high_po_0p35 l=48
-XR2 NR1 NR2 VSS sky130_fd_pr__res_high_po_0p35 l=48
-XR3 NR2 NR3 VSS sky130_fd_pr__res_high_po_0p35 l=48
-XR4 NR3 VSS VSS sky130_fd_pr__res_high_po_0p35 l=48
+* R: 4 x res_high_po_0p35, L 49.5 um each (about 200 kohm in all): 427 nA in the core and 398 nA
+*    at each output at tt (the outputs' drains sit at 0.18 V against MN1's 0.52 V and copy 7 %
+*    low); L 48 gave 411 nA.
+XR1 NR NR1 VSS sky130_fd_pr__res_high_po_0p35 l=49.5
+XR2 NR1 NR2 VSS sky130_fd_pr__res_high_po_0p35 l=49.5
+XR3 NR2 NR3 VSS sky130_fd_pr__res_high_po_0p35 l=49.5
+XR4 NR3 VSS VSS sky130_fd_pr__res_high_po_0p35 l=49.5
 * MP1/MP2: 1:1 pfet mirror, W/L 2/4: strong inversion (|VGS| about 0.9 V) for matching,
 *          long L for a small VDS error between the diode side and the copy side.
 XMP2 PG PG VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -69,6 +74,21 @@ Cw_PG PG VSS 2f
 Cw_NR NR VSS 2f
 Cw_NS NS VSS 2f
 Cw_VC VC VSS 2f
+Cw_D1 D1 VSS 2f
+Cw_D2 D2 VSS 2f
+Cw_D3 D3 VSS 2f
+Cw_D4 D4 VSS 2f
+Cw_D5 D5 VSS 2f
+Cw_D6 D6 VSS 2f
+Cw_D7 D7 VSS 2f
+Cw_D8 D8 VSS 2f
+Cw_D9 D9 VSS 2f
+Cw_D10 D10 VSS 2f
+Cw_NR1 NR1 VSS 2f
+Cw_NR2 NR2 VSS 2f
+Cw_NR3 NR3 VSS 2f
+Cw_NSa NSa VSS 2f
+Cw_NSb NSb VSS 2f
 Cw_IB1 IB1 VSS 5f
 Cw_IB2 IB2 VSS 5f
 Cw_IB3 IB3 VSS 5f

@@ -1,48 +1,69 @@
 * cph_squarer: four-transistor nfet translinear squarer, IOUT = IIN^2 / IREF (weak inversion).
-* Ports:
+* Ports (all three signal currents flow INTO the cell; it sinks them):
 *   VDD, VSS  supply (1.62 .. 1.98 V)
-*   IIN   input, current 100 nA .. 1.6 uA flows INTO the port (sourced by the copier's OUTS leg);
-*         port voltage about 0.85 .. 1.25 V (two loop drops plus one helper drop)
-*   IREF  reference, 100 / 400 / 1600 nA flows INTO the port (the stage's pfet mirror legs);
-*         port voltage about 0.75 .. 1.0 V
-*   IOUT  output, IOUT = IIN^2/IREF (100 nA .. 1.6 uA, 2.1 uA at ff_hot) flows INTO the port,
-*         sunk from the next stage's IN (its copier storage or replica diode, VDD - 0.5 .. 0.8 V);
-*         needs at least about 0.25 V above node C (0.25 .. 0.45 V)
-*   VBH   helper bias: the gate of an nfet_01v8 W=2 L=4 diode carrying 400 nA from the stage's
-*         bias (the helper sinks below are 3 and 6 such units: 1.2 uA and 2.4 uA at typical)
-* Loop: VGS(M1) + VGS(M2) = VGS(M3) + VGS(M4), every loop device at VSB = 0 (M2, M4 in isolated
-* p-wells with the body on the source), so IIN * IIN = IREF * IOUT in weak inversion.
-* Node X: M1 diode (passive, settles with IIN during the sample and hold phases; IIN is held
-* during the hold phase). Node B (gates of M2 and M4) is driven by helper F2 from the IIN port;
-* node C (gate of M3, source of M4) by helper F3 from the IREF port, so the hold-phase step of
-* IREF settles with the helpers' current, not the 100 nA signal.
-* Sizes from tt/ss/ff diode sweeps of the kit (runs/signal/sweep, schematic):
-*   nfet_01v8 W/L 1000: gm/ID 27 /V (tt) .. 29 /V (ss 0 C) at 100 nA, n about 1.3 (tt), IC 0.3 at
-*   1.6 uA; curvature of VGS(ln I) gives a -2.0 % worst square-law error at W/L 1000 (-3.0 % at
-*   W/L 400, -5 % at W/L 100). Gate capacitance about 3.3 fF/um^2 at VGS 0.35 .. 0.45 V.
+*   IIN   input, 100 nA .. 1.6 uA INTO the port (sourced by the copier's OUTS leg); port voltage
+*         B + VGS(F2): 0.85 .. 1.25 V over corners and currents
+*   IREF  reference, 100 / 400 / 1600 nA INTO the port (the stage's pfet mirror legs); port
+*         voltage C + VGS(F3): 0.6 .. 0.95 V
+*   IOUT  output, IIN^2/IREF (100 nA .. 1.6 uA, 2.1 uA at ff_hot) INTO the port, sunk from the next
+*         stage's IN (its copier, VDD - 0.45 .. 0.8 V); needs IOUT >= B + 0.15 V (MK in saturation)
+*   VBH   helper bias: gate of an nfet_01v8 diode W=2 L=4 carrying 400 nA in the stage; MB2 is 3
+*         such units (1.2 uA at typical), MB3 6 units (2.4 uA)
+* Loop: VGS(M1) + VGS(M2) = VGS(M3) + VGS(M4), all four at VSB = 0 (M2, M4 in isolated p-wells,
+* body on the source), so IIN * IIN = IREF * IOUT in weak inversion.
+* Drain-voltage balance (the loop's main systematic error, see design-notes-signal.md): the
+* kit's nfet_01v8 shifts its weak-inversion VGS by about 7 mV per V of VDS (DIBL, L = 1; 9 mV/V
+* at L = 0.5), and 1 mV of loop imbalance is 2.7 % of IOUT. The input side's VDS sum is
+* VDS1 + VDS2 = V(IIN); the output side's is VDS3 + VDS4 = VGS(F3) + V(D4). The cascode MK (gate on
+* the IIN port, same type and current density as F3) puts D4 at V(IIN) - VGS(MK), so the two sums
+* differ only by VGS(MK) - VGS(F3), about +-50 mV over the output range, and the next stage's
+* IN voltage (0.8 .. 1.5 V) no longer reaches M4. MK also keeps M4's large drain capacitance off
+* the next copier's diode node.
+* Sizes from the kit tables (make tables, schematic sweeps, W/L 4/2 at |VDS| 0.6 V):
+*   nfet_01v8 Ispec 1.17 uA/sq (tt), 1.02 (ss 0 C), 1.38 (ff 70 C), n 1.44; nfet_01v8_lvt Ispec
+*   0.55 uA/sq (tt), 0.42 (ss), n 1.23, VGS(100 nA/sq) 0.41 V (tt), 0.45 V (ss).
+*   Square law: the loop's own curvature (measured on one W=500 L=1 device at fixed VDS, tt) is
+*   -2.7 % at IREF 100 nA / IOUT 1.6 uA and at IREF 1.6 uA / IOUT 100 nA, 0 on the diagonal; it
+*   falls as 1/sqrt(W/L), so W/L 1000 (W=1000 L=1, IC about 0.0014 at 1.6 uA) gives about -1.9 %.
+*   Matching: sigma(VT) = 3.4 mV um / sqrt(1000 um^2) = 0.11 mV each, four in the loop: 0.22 mV
+*   against n UT = 37 mV, sigma(IOUT) about 0.6 % (row square_mismatch: 3 % over 30 samples).
+*   Gate capacitance about 2 .. 3 fF/um^2 in weak inversion (table Cgg 6.1 fF/um^2 is strong
+*   inversion): about 2.5 pF a device, which is why B and C are driven by helpers.
 .subckt cph_squarer VDD VSS IIN IREF IOUT VBH
-* M1: IIN diode, source at VSS. All four loop devices share L (VT depends on L) and W/L 1000
-* (square law); WL 250 um^2 each, sigma(VT) 0.22 mV.
-XM1 X X VSS VSS sky130_fd_pr__nfet_01v8 W=500 L=0.5 nf=10 ad=72.5 as=87 pd=503.5 ps=604.2
-* M2: IIN, stacked on M1; isolated p-well (deep nwell), body tied to source X.
-XM2 IIN B X X sky130_fd_pr__nfet_01v8 W=500 L=0.5 nf=10 ad=72.5 as=87 pd=503.5 ps=604.2
+* M1: IIN diode, source at VSS. W/L 1000, WL 1000 um^2 (square law and matching, above).
+XM1 X X VSS VSS sky130_fd_pr__nfet_01v8 W=1000 L=1 nf=20 ad=145 as=152 pd=1006 ps=1064
+* M2: IIN, stacked on M1; isolated p-well (deep nwell), body tied to its source X.
+XM2 IIN B X X sky130_fd_pr__nfet_01v8 W=1000 L=1 nf=20 ad=145 as=152 pd=1006 ps=1064
 * M3: IREF device, source at VSS, gate C driven by F3.
-XM3 IREF C VSS VSS sky130_fd_pr__nfet_01v8 W=500 L=0.5 nf=10 ad=72.5 as=87 pd=503.5 ps=604.2
-* M4: output device; isolated p-well (deep nwell), body tied to source C.
-XM4 IOUT B C C sky130_fd_pr__nfet_01v8 W=500 L=0.5 nf=10 ad=72.5 as=87 pd=503.5 ps=604.2
-* F2: helper follower IIN -> B (gates of M2, M4: about 2 pF). lvt W/L 40 keeps its drop low
-* (about 0.35 V at 1.2 uA, tt) so the IIN port stays below 1.3 V at ss 0 C; gm about 35 uS.
-XF2 VDD IIN B VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* MB2: helper sink, 3 units of the VBH diode (1.2 uA at typical).
+XM3 IREF C VSS VSS sky130_fd_pr__nfet_01v8 W=1000 L=1 nf=20 ad=145 as=152 pd=1006 ps=1064
+* M4: output device; isolated p-well (deep nwell), body tied to its source C.
+XM4 D4 B C C sky130_fd_pr__nfet_01v8 W=1000 L=1 nf=20 ad=145 as=152 pd=1006 ps=1064
+* MK: cascode of M4, gate on the IIN port, own p-well (body on D4). lvt W/L 56: VGS(MK) about
+* 35 mV below VGS(F3) at mid output, which lifts D4 and offsets the drain balance so the
+* DIBL term (+-1.2 % over the output range) centres the always-negative moderate-inversion
+* term (0 .. -1.9 %); swept W = 8, 20, 28, 36 at tt (runs/signal, schematic).
+XMK IOUT IIN D4 D4 sky130_fd_pr__nfet_01v8_lvt W=28 L=0.5 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
+* F2: helper follower IIN -> B (gates of M2 and M4, about 5 pF). lvt W/L 80 in its own p-well
+* (body on B): VGS 0.37 V (tt) .. 0.42 V (ss) at 1.2 uA (15 nA/sq) keeps the IIN port <= 1.25 V.
+XF2 VDD IIN B B sky130_fd_pr__nfet_01v8_lvt W=40 L=0.5 nf=1 ad=11.6 as=11.6 pd=81.16 ps=81.16
+* MB2: helper sink, 3 units of the VBH diode (W=2 L=4 each): 1.2 uA at typical.
 XMB2 B VBH VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=4 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* F3: helper follower IREF -> C (gate of M3, about 1 pF, plus M4's source); it also passes IOUT.
-XF3 VDD IREF C VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* F3: helper follower IREF -> C (gate of M3 and source of M4, about 5 pF); it also passes IOUT.
+* lvt W/L 80 in its own p-well (body on C), same type as F2 and MK (drain balance above).
+XF3 VDD IREF C C sky130_fd_pr__nfet_01v8_lvt W=40 L=0.5 nf=1 ad=11.6 as=11.6 pd=81.16 ps=81.16
 * MB3: helper sink, 6 units (2.4 uA at typical): carries IOUT (up to 2.1 uA at ff_hot) plus F3's
 * own current, so F3 never cuts off.
 XMB3 C VBH VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-Cw_X X VSS 2f $ estimated wire load
-Cw_B B VSS 2f $ estimated wire load
-Cw_C C VSS 2f $ estimated wire load
+* Isolated p-well to deep n-well junctions (not in the device models): estimated 0.1 fF/um^2 over
+* each well (M2, M4 about 1100 um^2 each; F2, F3, MK small).
+Cwell_X X VSS 110f $ M2 p-well (body X) to deep n-well, estimate
+Cwell_C C VSS 110f $ M4 p-well (body C) to deep n-well, estimate
+Cwell_B B VSS 5f $ F2 p-well, estimate
+Cwell_D4 D4 VSS 3f $ MK p-well, estimate
+Cw_X X VSS 3f $ estimated wire load
+Cw_B B VSS 5f $ estimated wire load
+Cw_C C VSS 5f $ estimated wire load
+Cw_D4 D4 VSS 3f $ estimated wire load
 Cw_IIN IIN VSS 5f $ estimated wire load
 Cw_IREF IREF VSS 5f $ estimated wire load
 Cw_IOUT IOUT VSS 5f $ estimated wire load

@@ -25,6 +25,7 @@ CORNERS = {  # as the locked limits give them
 T0 = 0.2e-6          # first rising clock edge (its midpoint)
 EDGE = 2e-9          # bench clock rise and fall
 ELECTRODE_V = 0.9    # reference electrode, nominal
+STEP = 10e-9        # largest transient step: edges are resolved by the error control, not by it
 
 
 def digit_nodes():
@@ -103,7 +104,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save {saves}
-tran 1n {stop:.6g}
+tran {STEP:.3g} {stop:.6g} 0 {STEP:.3g}
 wrdata wave.txt {saves}
 .endc
 .end

@@ -6,7 +6,7 @@
 *   IREF  reference, 100 / 400 / 1600 nA INTO the port (the stage's pfet mirror legs); port
 *         voltage C + VGS(F3): 0.6 .. 0.95 V
 *   IOUT  output, IIN^2/IREF (100 nA .. 1.6 uA, 2.1 uA at ff_hot) INTO the port, sunk from the next
-*         stage's IN (its copier, VDD - 0.45 .. 0.8 V); needs IOUT >= B + 0.15 V (MK in saturation)
+*         stage's IN (its copier, VDD - 0.45 .. 0.8 V); needs IOUT >= D4 + 0.1 V for MK in saturation (D4 = V(IIN) - VGS(MK), 0.58 .. 0.76 V at full scale; not met at ss_cold 1.6 uA, see design-notes-signal.md)
 *   VBH   helper bias: gate of an nfet_01v8 diode W=2 L=4 carrying 400 nA in the stage; MB2 is 3
 *         such units (1.2 uA at typical), MB3 6 units (2.4 uA)
 * Loop: VGS(M1) + VGS(M2) = VGS(M3) + VGS(M4), all four at VSB = 0 (M2, M4 in isolated p-wells,

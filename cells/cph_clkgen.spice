@@ -2,8 +2,8 @@
 * PH1 is high while CLK is high, PH2 while CLK is low; PH1B and PH2B are their complements.
 * Cross-coupled NAND generator: a phase may rise only after the other phase's NAND output has been high
 * (that phase off) for one delay, so the non-overlap gap is one delay plus a NAND and a driver.
-* Delay: clkbuf_1 -> res_high_po_0p35 (L 70 um, 226 squares, about 74 kohm at 325 ohm/sq) -> MIM cap
-* 10 x 10 um (about 200 fF) -> clkbuf_1; 0.69 RC is about 10 ns at tt, +14 % / -15 % with the resistor
+* Delay: clkbuf_1 -> res_high_po_0p35 (L 63 um, 180 squares, about 59 kohm at 325 ohm/sq, with its end resistance) -> MIM cap
+* 10 x 10 um (about 200 fF) -> clkbuf_1; the gap is 9.3 ns at tt (13.0 ns ss_cold, 7.2 ns ff_hot, schematic, bench clkgen), +14 % / -15 % with the resistor
 * corner and about +-10 % with the cap corner, so the gap stays within 5 .. 15 ns at every corner.
 * (A chain of 22 dlygate4sd3_1 did the same with 350 more transistors, a quarter of the whole
 * channel's devices, and slowed every channel run by about that share.)
@@ -26,12 +26,12 @@ XO2 N2 VSS VSS VDD VDD PH2 sky130_fd_sc_hd__clkinv_4
 XO2B N2 VSS VSS VDD VDD PH2B sky130_fd_sc_hd__clkbuf_4
 * delay 1: N1 -> F1 (sets the gap before phase 2 may rise)
 XA1 N1 VSS VSS VDD VDD A1 sky130_fd_sc_hd__clkbuf_1
-XR1 A1 T1 VSS sky130_fd_pr__res_high_po_0p35 l=70
+XR1 A1 T1 VSS sky130_fd_pr__res_high_po_0p35 l=63
 XC1 T1 VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XB1 T1 VSS VSS VDD VDD F1 sky130_fd_sc_hd__clkbuf_1
 * delay 2: N2 -> F2 (sets the gap before phase 1 may rise)
 XA2 N2 VSS VSS VDD VDD A2 sky130_fd_sc_hd__clkbuf_1
-XR2 A2 T2 VSS sky130_fd_pr__res_high_po_0p35 l=70
+XR2 A2 T2 VSS sky130_fd_pr__res_high_po_0p35 l=63
 XC2 T2 VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XB2 T2 VSS VSS VDD VDD F2 sky130_fd_sc_hd__clkbuf_1
 * wire loads

@@ -146,6 +146,10 @@ def main(argv=None):
         return 0
     for name, value in figures(results).items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+    print("# pH   code   first code after the step (to pH)   power (uW)")
+    for ph in PHS:
+        code, after, watts = results[ph]
+        print(f"# {ph:>2}   {code:>4}   {after:>4} (pH {far_end(ph)})   {watts * 1e6:.1f}")
     return 0
 
 

@@ -1,4 +1,4 @@
-* cph_comparator offset bench: slow ramp of the signal around IL = 300 nA and IH = 600 nA (0.9 -> 1.1 -> 0.9 x IREF)
+* cph_comparator offset bench: slow ramp of the signal around IL = 300 nA and IH = 600 nA (0.8 -> 1.2 -> 0.8 x IREF)
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../cells/cph_comparator.spice
@@ -8,9 +8,10 @@
 * nfet mirror leg sinks IIN; the reference comes from a cascoded pfet mirror leg sourcing IREF; OUT drives a
 * kit latch D input (latch transparent). The offset is taken from the currents measured AT THE PORTS
 * (0 V sources Vmi, Vmr), so the fixture's own mirror mismatch does not enter the figure.
-* Ramp: 0.9 x IREF at 1 us rising to 1.1 x IREF at 21 us (1 % per us), back down to 0.9 x IREF at 41 us.
+* Ramp: 0.8 x IREF at 1 us rising to 1.2 x IREF at 21 us (2 % per us), back down to 0.8 x IREF at 41 us
+* (+-20 %, so that trips well outside the +-8 % row are still measured rather than missed).
 .subckt fixture VDD VSS OUT iref=300n
-Bin VDD nd i = {iref} * (0.9 + 0.2*min(max((time-1u)/20u,0),1) - 0.2*min(max((time-21u)/20u,0),1))
+Bin VDD nd i = {iref} * (0.8 + 0.4*min(max((time-1u)/20u,0),1) - 0.4*min(max((time-21u)/20u,0),1))
 * fixture mirrors, low-voltage cascoded so the copy does not depend on the port voltage
 XB1 n1 nd VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XB7 nd vcn n1 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -33,7 +33,7 @@ from . import channel, digits, linearity, power, stagerule, waveform
 
 PHS = [4, 5, 6, 7, 8, 9, 10]
 SETTLED = 4          # conversions whose codes give the pH's code
-BEFORE_STEP = 5      # samples 0..4 at the run's own pH (sample 0 starts from the operating point)
+BEFORE_STEP = 7      # samples 0..6 at the run's own pH (sample 0 starts from the operating point)
 AFTER_STEP = 2       # samples m, m+1 at the new pH
 MV_PER_PH = 0.053
 

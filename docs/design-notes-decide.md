@@ -1,7 +1,7 @@
 # Design notes: decision and clock (cph_comparator, cph_clkgen)
 
-First cut. All figures are **schematic** (kit models, junction areas and estimated wire loads),
-runs of 2026-12-22. Sizing data: `make tables` (gm/ID, Ispec, n, Cgg; here run into
+Comparator: second cut (2026-12-22), not yet meeting its rows; see "Not met". All figures are
+**schematic** (kit models, junction areas and estimated wire loads), runs of 2026-12-22. Sizing data: `make tables` (gm/ID, Ispec, n, Cgg; here run into
 runs/decide/tables with the same generator, python/cadphlog/tables.py).
 
 Table values used (W/L = 4/2 sweeps, |VDS| 0.6 V):
@@ -17,64 +17,113 @@ Table values used (W/L = 4/2 sweeps, |VDS| 0.6 V):
 Ports and directions as planned, no change: IREF is sourced into the port by the stage (pfet leg,
 300 or 600 nA) and sunk inside by an nfet diode; IIN is sunk from the port by the stage (nfet leg
 carrying the held signal) and the comparator sources a copy of IREF into it; OUT = 1 (VDD) when
-the signal >= reference, rail to rail, into one dlxtp_1 D pin.
+the signal >= reference, rail to rail, into one dlxtp_1 D pin. Continuous, no strobe.
 
-Structure (cells/cph_comparator.spice): reference mirrored nfet (MN1/MN2, W/L 2/20) then pfet
-(MP1/MP2, pfet_01v8 W/L 8/8) into IIN, which is the comparison node. The difference current is
-shunted by two lvt followers driven from Y = inv(IIN) (nfet sources, pfet sinks), so IIN stays
-within a few tens of mV and the decision is which follower conducts; W = inv(Y) feeds back onto
-IIN through a small gate capacitor (regenerative, capacitive: no static hysteresis);
-OUT = inv(W).
+Structure (second cut, cells/cph_comparator.spice, 25 devices):
+1. Reference copy: MN1 (nfet_01v8, 4 fingers 2/20) diode at IREF; MN2 (2 fingers) copies Iref/2 into
+   the pfet_01v8 diode MP1 (one finger 4/8); MP2 (two fingers) sources Iref into IIN (node X).
+   Ratios are made with equal fingers: single devices of other widths copied 30 to 50 % off
+   (narrow-width effect, see Failures).
+2. Swing limiter at X: a class-AB pair, N1 (nfet lvt 4/2, drain VDD) sources and P1 (pfet_01v8 4/1,
+   gate and drain at VSS) sinks the difference current. Their gates come from a replica stack
+   (MPQ, MPQ2 stacked 0.42/8 pfets on MP1's gate -> NR nfet lvt diode -> PR pfet diode) carrying Iq;
+   X equals the replica midpoint M when Isig = Iref, and moves n UT asinh(dI / 2 Iq): 1.5 to 2 mV
+   per 1 % near the trip, only 70 to 85 mV at 0.5 x and 2 x IREF (log compression, nothing parks
+   at a rail). X settles in about 50 to 100 ns from a far value.
+3. Preamplifier: nfet lvt pair (4/2) X against M, tail Iref/4 (MT); loads are pfet lvt diodes (1/1)
+   in parallel with a cross-coupled pair (0.9/1: regenerative shunting load, cross pair weaker than
+   the diodes, so no latch), plus a bleed of Iref/4 on each side (XBA, XBB) so that neither side is
+   cut off when the pair is fully switched.
+4. Output: A's and B's load currents copied 1:1 to node O (pfet from A, pfet from B turned by an
+   nfet mirror); O is the only node that swings rail to rail; minimum inverter O -> OUT.
 
-Sizing reasons (also beside each device):
-- Reference mirrors are DC, so they are sized for matching only: nfet_01v8 W/L 2/20 (IC 2.6 at
-  IL, 5.1 at IH from Ispec 1172 nA/sq; gm/ID about 11 /V; sigma(dVT) of the pair 0.76 mV, about 0.9 %);
-  pfet_01v8 W/L 8/8 (5.9 mV um, sigma(dVT) of the pair 1.04 mV). Expected offset sigma about
-  1.3 % of IREF before any layout effect (3 sigma about 4 %).
-- Gain inverter and followers small, to keep the IIN node near 12 fF (5 fF port wire estimate,
-  the stage's leg drain, MP2's drain): with 1 % of IL (3 nA) IIN moves only about 0.25 mV/ns.
-- Followers at L = 1: at L = 0.35 their drain-induced leakage at |VDS| 0.9 V was 30 nA (see Failures).
+Sizing reasons are beside each device. Table values used: nfet_01v8 tt Ispec 1172 nA/sq, n 1.44;
+nfet_01v8_lvt 550 nA/sq, n 1.23; pfet_01v8_lvt 54 nA/sq, n 1.43; Cgg about 6.1 fF/um^2
+(build/tables/summary.csv, `make tables`). Mismatch sigma(VT): 3.4 (nfet_01v8), 5.9 (pfet_01v8),
+5.5 (nfet lvt), 10.9 (pfet lvt) mV um/sqrt(WL).
 
-Node levels (tt, DC, schematic): IREF 0.60 V (IL) and 0.63 V (IH); PD about 0.9 V; IIN 0.81 to 0.91 V
-across the trip (DC sweep 270..330 nA against 300 nA). The stage's nfet leg needs IIN above about
-0.2 V and MP2 below VDD - 0.3 V: met at tt; not yet checked at ss_cold and ff_hot.
+Port voltages (DC, schematic, ideal port currents, runs/decide2/dcp_*.sp; range over 0.5 x to
+2 x IREF, both references):
+
+| Corner | IIN (X) | IREF (IL / IH) | inner limit seen |
+|---|---|---|---|
+| tt (1.8 V, 27 C) | 0.96 .. 1.13 V | 0.60 / 0.64 V | - |
+| ss_cold (1.62 V, 0 C) | 0.92 .. 1.15 V | 0.63 / 0.67 V | BN 1.57 V: MPQ/MPQ2 out of saturation (Iq collapses) |
+| ff_hot (1.98 V, 70 C) | 0.90 .. 1.09 V | 0.56 / 0.60 V | A, B at 1.76 to 1.79 V: loads nearly off |
+
+IIN stays above 0.3 V (stage leg) and below VDD - 0.45 V (MP2) at every corner.
 
 ### Results
 
-`signoff sim signoff/cadphlog.toml decide --corner tt` (2026-12-22, schematic):
+`signoff sim signoff/cadphlog.toml decide --corner tt|ss_cold|ff_hot -j 1` (2026-12-22, schematic,
+no mismatch; runs in runs/decide2/so_tt, so_ss, so_ff). Delay from the input step to OUT at VDD/2;
+"none" = no decision within 1 us (the row prints 1000).
 
-| Case | delay (ns) | port current actually reached |
+| Corner | IL +1 % | IL -1 % | IH +1 % | IH -1 % | delay_ns (row, max 100) | power IL / IH (uW) |
+|---|---|---|---|---|---|---|
+| tt | 572.8 | 581.8 | 306.4 | 365.1 | **581.8 (fails)** | 2.16 / 4.24 |
+| ss_cold | 452.6 | none | 282.6 | none | **1000 (fails)** | 1.87 / 3.70 |
+| ff_hot | none | 358.5 | none | 224.2 | **1000 (fails)** | 2.44 / 4.77 |
+
+Port currents actually reached in the -1 % / +1 % windows (fixture): about +1.1..+1.4 % and
+-0.6..-0.9 %.
+
+Static trip (DC sweep, ideal port currents, runs/decide2/dct_*.sp, schematic), in % of IREF:
+
+| Corner | IL | IH |
 |---|---|---|
-| IL +1 % (from 0.5 x) | 21.3 | +1.31 % |
-| IH +1 % (from 0.5 x) | 16.3 | +1.04 % |
-| IL -1 % (from 2 x) | no decision within 1 us | -0.89 % |
-| IH -1 % (from 2 x) | no decision within 1 us | -0.85 % |
-| delay_ns (row `decision`, max 100) | **1000 (fails)** | |
-| power_il_uw / power_ih_uw (comparator alone, far states) | 10.6 / 11.3 | |
+| tt | +0.06 | -0.22 |
+| ss_cold | -1.96 | -1.76 |
+| ff_hot | +2.09 | +1.48 |
 
-DC sweep at tt (runs/decide/w/dc.sp, schematic): trip between 297 and 306 nA for IREF = 300 nA,
-i.e. the static threshold is within about +-1 % of IREF; the -1 % failure is speed (the node
-IIN must charge with 3 nA from the far-above state), not a static error.
+The corner failures of the `decision` row are these systematic trip shifts (the -1 % case at
+ss_cold and the +1 % case at ff_hot lie on the wrong side of the trip), not only speed.
 
-Not run yet: decide at ss_cold and ff_hot, and the 30-sample `offset` run (the deck
-benches/offset.sp is written and runs standalone: 0.9 -> 1.1 -> 0.9 x IREF over 20 us each way,
-offset_pct and hyst_pct from the port currents at the trips, so the fixture's own mirrors do not
-enter the figure).
+`signoff sim signoff/cadphlog.toml offset --corner tt` (30 samples, 2026-12-22, schematic):
+**not measured** by the row. First run (ramp 0.9 .. 1.1 x IREF, runs/decide2/so_off): 26 of 30
+samples missed a trip on one or both references. The bench's ramp was then widened to 0.8 .. 1.2 x
+IREF (2 %/us; benches/offset.sp); second run (runs/decide2/so_off2): 16 of 30 samples still void
+(a trip outside +-20 % on one of the two references voids the whole sample). From the samples
+whose trips were found (21 for IL, 19 for IH; a biased subset, the worst samples are missing):
+
+| | mean | sigma | mean - 3 sigma | mean + 3 sigma | range |
+|---|---|---|---|---|---|
+| offset IL (% of IREF) | +3.6 | 11.9 | -32 | +39 | -8.9 .. +32.9 |
+| offset IH (% of IREF) | +1.3 | 11.5 | -33 | +36 | -15.3 .. +21.9 |
+| hysteresis IL (%) | | | | | 0.8 .. 9.7 |
+
+The row (mean +- 3 sigma within +-8 %) fails by a factor of about 4. Hysteresis of several % in
+some samples means the cross-coupled load (0.9 of the diodes) latches under mismatch: with pfet lvt
+1/1 and 0.9/1 (sigma(VT) about 11 mV) the margin to a latch is far too small.
 
 ### Not met / open
-- Row `decision`: the -1 % cases coming from 2 x IREF do not resolve within 1 us (tt).
-- Power about 10.6 uW per comparator at tt against "a few uW": the gain inverter (pfet lvt 0.84/1,
-  nfet 0.42/1) sits at its threshold permanently (the follower loop holds IIN there) and burns its
-  crowbar current, about 4 to 5 uA.
-- Both point at the same next step: a gain stage with a defined current (a copy of IREF) and a
-  threshold near mid-supply, and a faster pull-down of Y from the far-above state.
+- Row `decision`: 582 ns at tt (limit 100 ns); at ss_cold and ff_hot one side never decides.
+- Row `offset`: sigma about 12 % (partial sample) against +-8 % for mean +- 3 sigma; some samples
+  latch (hysteresis up to 9.7 %).
+- Power: 4.2 uW (tt, IH, 2 x IREF state) against about 4 uW; IL 2.2 uW. Most of it is the X branch
+  (Iref copy plus the excess current at 2 x IREF, both from VDD) and MP1's branch (Iref/2).
+- Device count 25 against about 20.
+- Causes and the next steps:
+  * Offset: X moves only 1.5 to 2 mV per 1 %, but the preamplifier's pfet lvt loads (1/1, sigma(VT)
+    about 11 mV) refer to X almost 1:1; the loads need WL of tens of um^2 (slower) or a lower Iq
+    (more mV per %) with a faster X; the pair (nfet lvt 4/2) adds about 2.7 mV.
+  * Systematic trip: MP2 works at |VDS| 0.6 V at ss_cold against MP1's 1.14 V (a 2 % copy error,
+    pfet L 8); N1's drain at VDD against NR's at its gate; at ss_cold the Iq stack runs out of
+    headroom (BN 1.57 V at 1.62 V). A matched-VDS reference copy (MP1's drain held at X's level) and
+    a replica with one stacked device fewer are the next changes.
+  * Speed: with the cross-coupled ratio 0.9 the preamplifier swings about 340 mV differential in the
+    far state and recovers in about 200 ns; at -1 % it gives only 10 to 20 mV, so O is driven by a few
+    nA and crawls. A ratio of 0.6 recovers in about 100 ns but leaves O short of the inverter
+    threshold. The chain needs either a second swing-limited gain stage or more current at O.
 
 ## cph_clkgen VDD VSS CLK PH1 PH1B PH2 PH2B
 
-Kit standard cells only (transistor netlists from sky130_fd_sc_hd.spice): clkbuf_1 input buffer,
-clkinv_1 for CKB, two cross-coupled nand2_1, two delay chains of 22 dlygate4sd3_1 (about 0.3 to
-0.4 ns each, measured in runs/decide/w/dly.sp), outputs clkinv_4 (PH1, PH2) and clkbuf_4 (PH1B,
-PH2B) for about 100 fF each. PH1 is high while CLK is high, PH2 while CLK is low. Wire loads
+The cell (cells/cph_clkgen.spice) is now kit standard cells plus a kit RC delay: clkbuf_1 input
+buffer, clkinv_1 for CKB, two cross-coupled nand2_1, and in each delay path clkbuf_1 ->
+res_high_po_0p35 (L 70 um, about 74 kohm) -> MIM cap 10 x 10 um (about 200 fF) -> clkbuf_1 (0.69 RC
+about 10 ns at tt); outputs clkinv_4 (PH1, PH2) and clkbuf_4 (PH1B, PH2B) for about 100 fF each.
+The figures below were measured on the earlier version of the cell, which used two delay chains of
+22 dlygate4sd3_1 in place of the RC delays; they have not been re-run on the present cell. PH1 is high while CLK is high, PH2 while CLK is low. Wire loads
 5 fF per port, 2 fF per internal net.
 
 Bench benches/clkgen.sp (own check, not in the configuration): CLK 1 MHz from a pulse source
@@ -107,6 +156,30 @@ The ff_hot run was made in a folder that lacked `.spiceinit` (it loaded the mode
   inverter; it leaves the power too high (open).
 - Followers at L = 0.35 um (lvt): drain-induced leakage about 30 nA at |VDS| 0.9 V; the follower
   dead zone was not dead, offset -8.8 % and hysteresis -8.3 % in the ramp bench at tt. Fix: L = 1.
-- Comparator -1 % cases from 2 x IREF: no decision within 1 us (open, see above).
+- Comparator (first cut, follower-shunted input node): -1 % cases from 2 x IREF did not decide within
+  1 us and the gain inverter at its threshold burned about 10.6 uW. Cause: the decision node had to
+  cross the followers' dead zone (about 1 V) with a 3 nA difference current, and the inverter's
+  crowbar current was unbounded. Fix: second cut (swing-limited class-AB input node, regenerative
+  preamplifier, bounded bias currents); power fell to 2.2 / 4.2 uW, speed still open.
+- Mirror ratios from unequal single widths: a pfet_01v8 0.42/8 on the 4/8 diode's gate carried 70 nA
+  for an intended 19 nA, and nfet 1/20 against 2/20 gave 208 nA for 300 nA at IIN (systematic X
+  offset of 17 mV, every decision wrong-sided). Cause: narrow-width effect in the kit models. Fix:
+  ratios from equal fingers (nf); Iq from two stacked minimum pfets.
+- Preamplifier without bleed: with all the tail on one side the other load was cut off and floated
+  to near VDD (360 to 400 mV differential), recovering in 200 to 300 ns. Cause: a diode load carries
+  nothing when its pair device is off. Fix: Iref/4 bleed on each side (130 to 180 mV); the
+  cross-coupled ratio that gives enough gain (0.9) brings the swing back to about 340 mV (open).
+- Replica stack at ss_cold (1.62 V, 0 C): BN at 1.57 V, the two stacked Iq pfets leave saturation;
+  trip -1.8 to -2.0 %, the -1 % case never decides. Cause: pfet_01v8 |VGS| about 1.06 V plus
+  nfet lvt VGS above M = 1.03 V does not fit. Fix (open): lower M (pfet lvt replica) or feed the
+  stack from the nfet side.
+- Comparator offset (30 samples, tt): sigma about 12 %, and hysteresis up to 9.7 % in some samples.
+  Cause: pfet lvt loads of 1/1 (sigma(VT) 11 mV) against an input node that moves 1.5 to 2 mV per %,
+  and a cross-coupled ratio of 0.9 that mismatch tips into a latch. Fix (open): larger loads, a
+  smaller ratio, more X swing per % (see "Not met").
+- Offset bench with a +-10 % ramp: most samples of the second cut tripped outside it, so the row had
+  no value at all. Fix: ramp widened to +-20 %. Still open: one reference's missing trip voids the
+  whole sample (both references share one run).
+
 - Clock generator with 18-cell chains: gap 5.29 ns at ff_hot (limit 5 ns, too little margin).
   Fix: 22 cells a chain.

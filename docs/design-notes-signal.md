@@ -13,6 +13,13 @@ Runs that made the figures:
 - Own checks: the decks run standalone in `runs/signal/b/` with the corner written into the
   copy (ss 1.62 V 0 C; ff 1.98 V 70 C): `copier.sp` at tt, ss_cold, ff_hot; `square_settle.sp`
   at tt and ss_cold, 2026-12-22 18:55 .. 19:10 UTC, schematic.
+- Squarer second pass (bootstrap capacitor CB, settling sweeps), 2026-12-22 19:35 .. 20:11 UTC,
+  schematic: `signoff sim signoff/cadphlog.toml square --corner tt -j 1 --out runs/signal2/so_fin_tt`
+  (nominal plus 30 samples), the same with `--corner ss_cold --samples 0` and
+  `--corner ff_hot --samples 0`; `square_settle.sp` standalone in `runs/signal2/` at tt and
+  ss_cold (a copy with the corner's `.lib` and a `.temp` line), and the sizing sweeps of the
+  section "Squarer settling, second pass" in the same folder (the sweep copy of the cell takes
+  the sizes as subcircuit parameters; the cell itself has fixed sizes).
 - Sizing tables: `cadphlog.tables.build` (the `make tables` generator, run with two workers
   into `runs/signal/tables`), 2026-12-22 18:02 UTC.
 
@@ -34,7 +41,12 @@ Supply current at full scale (1.6 uA signal, tt, from an .op of the square bench
 - cph_copier: 4.8 uA from VDD while sampling (storage 1.6 + OUTS 1.6 + OUTC 1.6), 6.4 uA while
   holding (the storage current is dumped through MD/S4 and the replica MR carries IN's 1.6 uA).
   11.5 uW at 1.8 V in hold.
-- cph_squarer: 2.84 uA from VDD (helpers F2 1.46 uA, F3 1.38 uA; MB2 1.46 uA, MB3 2.91 uA from
+- cph_squarer (second pass, the same helpers; `runs/signal2/pwr.sp`, tt, .op with the squarer on
+  its own supply, 2026-12-22 20:16 UTC, schematic): 4.34 uA from VDD at the smallest IOUT (IREF
+  1.6 uA, IIN 100 nA: F3 then carries all of MB3's 2.9 uA, F2 1.46 uA), 2.8 uA at full scale
+  (7.8 uW worst at 1.8 V); port voltages at tt: IIN 0.92 .. 1.13 V, IREF 0.64 .. 0.78 V
+  (IOUT held at 1.3 V). The "supply" column in the sweep table is this worst case.
+- cph_squarer (first cut): 2.84 uA from VDD (helpers F2 1.46 uA, F3 1.38 uA; MB2 1.46 uA, MB3 2.91 uA from
   VBH at tt), 5.1 uW; it sinks IIN + IREF + IOUT (up to 4.8 uA) that other blocks supply.
 - Stage so far: copier 11.5 + squarer helpers 5.1 + IREF leg 2.9 uW = about 19.5 uW before the
   comparators and the bias copies (budget 30 uW).
@@ -74,6 +86,67 @@ at 100 nA); cascodes W=16 L=0.5 (W/L 32, weak inversion, small VSD(sat)); S1 and
 dummy are pfet_01v8_lvt L = 0.35 (the shortest lvt pfet the kit bins; pfet_01v8 would not turn
 on with G at 0.8 V at ss_cold); S2/S3 steering with local NOR gates (make-before-break both ways).
 
+## Squarer settling, second pass (sigma against tau)
+
+What the step does (tt, first-cut sizes, node voltages from the settle deck): an IREF step of
+16:1 moves C by about 100 mV (C = VGS(M3)). Two mechanisms then spoil the residue:
+1. The IREF loop (port -> F3 -> C -> M3 -> port) runs ahead on a down step: M3, its gate still
+   high, pulls the port down at about (1.6 uA - 100 nA) / 0.2 pF = 7 mV/ns while MB3 can slew
+   C (about 2 pF of M3 gate and M4 body at WL 200, 7 pF at WL 1000) only at 1.6 mV/ns (WL 200).
+   F3 cuts off, C falls past its final value, and the port must then recharge with IREF itself
+   (100 nA) before F3 takes over: IOUT overshoots 2 .. 4x and recovers in hundreds of ns.
+   In small signal the loop is fine (port integrator gm3/C_port against follower pole gmF3/C_C);
+   it is the large-signal slew of C that fails.
+2. B is coupled to C through M4's whole gate-to-body capacitance (body on C, VSB = 0), so
+   C_BC dC/dt pulls B by C_BC dC/dt / gm(F2) (about 16 mV for 3 pF, 0.2 mV/ns, 37 uS). The input
+   loop keeps VGS(M2) and so makes X follow B; X, the input diode, recovers only through M1 at
+   IIN: tau_X = C_X n UT / IIN. The residue left on X is about C_BC dC / (gm(F2) tau_X), about
+   10 .. 20 mV at IIN 100 nA against the 0.11 mV (0.3 %) the budget allows. This sets the
+   IIN 100 nA case (the output also starts there from 6 nA).
+
+Sigma against tau (kit tables, nfet_01v8 tt: Cgg 3.5 fF/um^2 at VGS 0.39 V and 4.9 fF/um^2 at
+0.59 V, an upper value for a large device; n 1.44, n UT 37 mV; sigma(VT) = 3.4 mV um/sqrt(WL)):
+
+| loop devices | WL each | sigma(IOUT) from 4 x sigma(VT) | measured (30 samples, tt) | Cgg a device | tau at 100 nA (C n UT / I, one gate) |
+|---|---|---|---|---|---|
+| W=1000 L=1 (first cut, kept) | 1000 um^2 | 0.58 % | worst-error spread sigma 0.38 %, 8 of 30 outside | <= 3.5 pF | <= 1.3 us |
+| W=400 L=0.5 | 200 um^2 | 1.30 % | spread sigma 0.90 %, 27 of 30 outside (2.89 .. 6.24 %) | <= 0.7 pF | <= 260 ns |
+
+sigma^2 x tau stays about 0.4 %^2 us with either size, against (1 %)^2 x 65 ns = 0.07 %^2 us that
+DR5 asks of the helpers: the helpers must carry the settling, and with followers biased at about
+1 .. 3 uA they do not.
+
+Sweeps (square_settle.sp at tt, schematic; worst of the three in-range cases unless said;
+"dn" = IREF 1.6 uA -> 100 nA, "up" = 100 nA -> 1.6 uA):
+
+| variant | IIN 100 dn | IIN 400 dn | IIN 400 up | supply | static / mismatch |
+|---|---|---|---|---|---|
+| first cut (W=1000 L=1, MB2 3 units, MB3 6) | -36.9 % | +102.8 % | +134.8 % | 4.3 uA | 2.40 % tt, 8/30 out |
+| W=800 L=0.5 (WL 400), MB3 7 units | +243 % | +47 % | +87 % | 4.0 uA | not run |
+| W=400 L=0.5 (WL 200), MB2 3, MB3 7 | +34.9 % | +19.5 % | +2.8 % | 4.0 uA | 2.98 % tt, 4.08 % ss_cold (missed), 27/30 out |
+| same, MB2 6 units | +30.5 % | +20.9 % | +0.36 % | 5.2 uA | |
+| same, MB3 12 units | +12.8 % | +8.4 % | +0.84 % | 7.2 uA | |
+| W=400 L=1 (WL 400) | +2107 % | +66 % | +131 % | 4.0 uA | |
+| WL 200 + flipped follower on C (F3 into a 1.2 uA pfet load, pull-down nfet on its drain) | +201 % | +172 % | +13.8 % | 2.8 uA | pull-down too strong, C overshoots |
+| first cut + separate follower F4 for M4's gate (B isolated from C) | +104 % | +121 % | +390 % | 4.0 uA | B4 becomes the slow node |
+| WL 200 (MB2 3, MB3 7) + CB 2 pF | +246 % | +0.57 % | +2.7 % | 4.0 uA | |
+| CB 3 pF | -70.3 % | +27.9 % | -12.2 % | | |
+| **CB 5 pF (kept)** | **-72.2 %** | **-6.5 %** | **-7.3 %** | **4.3 uA** | unchanged (no DC effect) |
+| CB 10 pF | -73.7 % | -43.4 % | +31.7 % | | |
+
+Kept: the first cut's sizes (they meet row `square` at every corner) plus CB = 5 pF. The smaller
+loop settles faster but loses row `square` at ss_cold and most of the mismatch row, and still
+misses the settling budget by two orders of magnitude.
+
+What would meet it (not done): the B-to-C coupling must be cancelled rather than out-driven,
+and C must slew both ways. Candidates: (a) a class-AB driver of C (follower up, a pull-down
+gated by the follower's current, compensated so that it does not overshoot; the first try
+above was uncompensated); (b) a dummy of M4 (gate on B, body and source on a node driven
+opposite to C) so that B sees no net C_BC dC/dt; (c) a helper on X: a gain stage that forces
+M1's drain current to IIN while holding its gate, so that X no longer depends on gm(M1) at
+100 nA. Each needs its own stability run at the three currents; the current budget (about 4 uA)
+allows one 1 .. 2 uA helper a node.
+
 ## Figures
 
 Row `square` (err_pct, IOUT 100 nA .. 1.6 uA, IREF 100/400/1600 nA; limit 3 %), schematic:
@@ -91,6 +164,11 @@ of MK's VGS, about 2.6 % over 16:1) plus the moderate-inversion curvature (0 .. 
 Row `square_mismatch` (30 samples at tt, each within 3 %): **not met**: 30 values 2.32 .. 3.70 %,
 8 outside (nominal 2.40 %, spread sigma 0.38 %).
 
+Second pass (cell with CB; `so_fin_tt`, `so_fin_ss`, `so_fin_ff` in runs/signal2, 2026-12-22
+20:04 .. 20:11 UTC, schematic): row `square` 2.40 % tt, 2.80 % ss_cold, 2.69 % ff_hot (met;
+err_pct_ext 3.41 / 4.54 / 3.28 %); row `square_mismatch` unchanged, 2.32 .. 3.70 %, 8 of 30
+outside (CB has no DC effect).
+
 Own check copier.sp (OUTC held/input at the end of the fourth hold phase, OUTC into an nfet
 diode, OUTS into a real cph_squarer; budget of the level-dependent part +-0.3 %):
 
@@ -106,14 +184,17 @@ ss_cold the injection is level dependent (+0.66 % at 100 nA, +0.14 % at 1.6 uA).
 are dominated by the squarer input's own slow settling (below), not by the copier.
 
 Own check square_settle.sp (residue error of the next copier's OUTC 480 ns after the IREF step,
-budget 0.3 %): **not met**, errors of tens to hundreds of %:
+budget 0.3 %): **not met**. Second pass (cell with CB 5 pF; runs/signal2, 2026-12-22 19:59 UTC,
+schematic), first cut in brackets:
 
-| corner | IIN 100 n, 1.6 u -> 100 n | IIN 400 n, 1.6 u -> 100 n | IIN 400 n, 100 n -> 1.6 u |
-|---|---|---|---|
-| tt | -36.9 % | +102.8 % | +134.8 % |
-| ss_cold | +830 % | +86 % | +140 % |
+| corner | IIN 100 n, 1.6 u -> 100 n | IIN 400 n, 1.6 u -> 100 n | IIN 400 n, 100 n -> 1.6 u | settle_err_pct |
+|---|---|---|---|---|
+| tt | -72.2 % (-36.9) | -6.47 % (+102.8) | -7.28 % (+134.8) | 72.2 (134.8) |
+| ss_cold | -74.6 % (+830) | +0.37 % (+86) | +1.53 % (+140) | 74.6 (830) |
 
-(IIN 100 nA with IREF 1.6 uA gives IOUT 6 nA, below the range; printed only.)
+(IIN 100 nA with IREF 1.6 uA gives IOUT 6 nA, below the range; printed only: +381 % tt,
++326 % ss_cold.) The IIN 100 nA case is set by X (mechanism 2 above): B and X are pulled down
+by about 20 .. 45 mV while C falls and X is still 20 mV low at 480 ns.
 
 ## Failures
 
@@ -128,13 +209,25 @@ budget 0.3 %): **not met**, errors of tens to hundreds of %:
   curvature. Fix not done: remove the slope (D4 must follow V(IIN) - VGS(F3) whatever IOUT: a
   regulated cascode, or an F3 current that follows IOUT), then centre the remaining curvature
   (+-1 %).
-- **Squarer settling fails (square_settle, -37 .. +830 %).** Cause: M4's source and p-well sit
-  on C, so the 100 mV step of C (IREF 16:1) couples through M4's gate-to-well capacitance (a few
-  pF) into B, kicking it by about 50 mV; the input loop (IIN port, F2, B, M2) then pulls M2's
-  current off IIN and moves X, M1's diode node, which recovers with tau_X about 200 ns at 100 nA
-  and rings with B (IOUT overshoots to 2x). X has no helper. Fix not done: a stiff B (much more
-  F2 current, or a helper amplifier on B), a helper on X, or a smaller loop (WL 250: tau 4x
-  shorter but sigma 1.15 %); the sigma-tau trade of DR5 has to be paid in helper current.
+- **Squarer settling fails (square_settle, -37 .. +830 % first cut; -74.6 .. -6.5 % now).**
+  Cause: two mechanisms (section "Squarer settling, second pass"): on a down step the IREF port
+  runs ahead of C (M3 discharges the 0.2 pF port at 7 mV/ns, MB3 slews C at 1.6 mV/ns), F3
+  cuts off and C overshoots; and C's 100 mV step couples through M4's gate-to-body capacitance
+  into B, the input loop makes X follow, and X (input diode, no helper) recovers through M1 at
+  100 nA. Fix so far: bootstrap capacitor CB (5 pF MIM, IREF to C) drags C with the port, which
+  brings the IIN 400 nA cases to 0.4 .. 1.5 % at ss_cold (6.5 .. 7.3 % at tt). Smaller loop
+  devices (WL 200) settle 4x better but lose row `square` at ss_cold (4.08 %) and 27 of 30
+  mismatch samples; more helper current helps in proportion (MB3 12 units: 12.8 % worst, 7 uA).
+  Fix not done: cancel the B-to-C coupling (dummy M4 driven opposite to C), a class-AB driver
+  for C, or a gain-stage helper on X.
+- **Flipped follower on C overshoots (sweep).** Cause: with F3 working into a 1.2 uA pfet load
+  and that node driving a pull-down, the pull-down is strong and uncompensated against 2 pF on C:
+  C undershoots by 150 mV and IOUT reaches 5x. Fix not done: compensation at the pull-down's gate
+  (estimated 1 pF with a strong-inversion pull-down), which also slows the inner loop below the
+  IREF loop's unity-gain frequency at 1.6 uA; dropped.
+- **Separate follower for M4's gate makes B4 the slow node (sweep).** Cause: F4 at 1.2 uA drives
+  M4's full gate (3 .. 4 pF) and now takes C's coupling alone; it also adds F2/F4 and MB2/MB4
+  mismatch to the law. Dropped.
 - **Copier level-dependent error +0.51 / -0.63 / -0.94 % (budget 0.3 %).** Cause: at tt the
   leg-to-storage ratio moves with the output drain voltage through single L = 0.5 cascodes; at
   ss_cold the switch charge of S1 follows G (1.03 V at 100 nA, 0.80 V at 1.6 uA). Fix not done:

@@ -1,7 +1,7 @@
 * rejection: the whole channel at pH 7, reference electrode stepped by +20 mV and -20 mV
 * The electrode (10 kohm, 10 pF) sits at 0.90 V for samples 0..3, 0.92 V for samples 4..7 and
-* 0.88 V for samples 8..11; each step lands on a falling clock edge (E7, E15), half a period before
-* stage 1 samples the first sample of the new level. The clock is 1 MHz with 2 ns edges through
+* 0.88 V for samples 8..11; each step lands a quarter period after a falling clock edge (E7, E15),
+* between stage 1's sample phases of the last sample of a level and the first of the next. The clock is 1 MHz with 2 ns edges through
 * 1 kohm, the supply comes through 1 ohm. The deck writes the clock, the sixteen latched digits and
 * the supply current to wave.txt; the post step (python3 -m cadphlog.rejection) reads the codes,
 * takes each level's code from its last three samples and prints shift_lsb, the larger code shift.
@@ -25,8 +25,8 @@ Rdd vdd_src vdd 1
 * bench clock: first rising edge at 0.2 us, 2 ns edges, through 1 kohm
 Vclk clk_src 0 pulse(0 {vdd} 0.199u 2n 2n 498n 1u)
 Rclk clk_src clk 1k
-* reference electrode: 0.90 V, +20 mV at E7 (3.7 us), -20 mV from nominal at E15 (7.7 us)
-Vel el_src 0 pwl(0 0.9 3.7u 0.9 3.702u 0.92 7.7u 0.92 7.702u 0.88)
+* reference electrode: 0.90 V, +20 mV at 3.95 us (E7 + 250 ns), -20 mV from nominal at 7.95 us (E15 + 250 ns)
+Vel el_src 0 pwl(0 0.9 3.95u 0.9 3.952u 0.92 7.95u 0.92 7.952u 0.88)
 Rel el_src vg 10k
 Cel vg 0 10p
 Xis isd vg src src cph_isfet ph={ph}

@@ -32,6 +32,7 @@
 *   error follows the current density: the slope factor n changes with it and the loop's four n
 *   differ), and sigma(VT) = 3.4 mV um / 5 um = 0.68 mV a device, sigma(IOUT) about 3.7 % (row
 *   square_mismatch). Both rows stand unmet until helpers on X and B let a large loop settle.
+.subckt cph_squarer VDD VSS IIN IREF IOUT VBH
 * M1: IIN diode, source at VSS. W/L 50/0.5 (speed, above); all four loop devices alike.
 XM1 X X VSS VSS sky130_fd_pr__nfet_01v8 W=50 L=0.5 nf=2 ad=7.25 as=14.5 pd=51.2 ps=102.3
 * M2: IIN, stacked on M1; isolated p-well (deep nwell), body tied to its source X.

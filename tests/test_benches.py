@@ -45,8 +45,9 @@ def test_transfer_worst_power_and_step_both_orders():
 
 def test_transfer_step_goes_to_far_end():
     assert [transfer.far_end(ph) for ph in range(4, 11)] == [10, 10, 10, 4, 4, 4, 4]
-    # the step lands on a falling clock edge, half a period before stage 1 samples sample m
-    assert transfer.step_time(0.2e-6, 1e-6, 5) == pytest.approx(0.2e-6 + 4.5e-6)
+    # the step lands a quarter period after the falling clock edge E(2m-1), between sample m-1's
+    # and sample m's stage-1 phases
+    assert transfer.step_time(0.2e-6, 1e-6, 5) == pytest.approx(0.2e-6 + 4.75e-6)
 
 
 def conversions(codes):

@@ -6,9 +6,10 @@ Then, on a stated clock edge, the electrode's pH steps to the far end of the ran
 to 6, to 4 from pH 7 to 10), and the first sample belonging to the new pH is judged against the
 settled code of that end's own run: a channel too slow to follow an array scan shows there.
 
-The step: at the falling clock edge E(2m-1), half a period before stage 1 samples sample m (the
-first sample of the new pH), a source in series with the ISFET's gate moves it by -53 mV per pH
-(the ISFET model's own law), so sample m is read after half a period of readout settling.
+The step: a quarter period after the falling clock edge E(2m-1), so a quarter period after stage 1
+has taken sample m-1 and a quarter period before it starts sampling sample m (the first sample of
+the new pH), a source in series with the ISFET's gate moves it by -53 mV per pH (the ISFET model's
+own law). Sample m is read after a quarter period of readout settling plus stage 1's sample phase.
 
 Printed (name = number): code_ph4 .. code_ph10, err_lsb (worst code error after the two-point
 correction from the pH 4 and pH 10 codes), err_ph (where), power_uw (mean supply power over the
@@ -43,8 +44,8 @@ def far_end(ph):
 
 
 def step_time(edges_t0, period, m):
-    """The falling clock edge E(2m-1) by the bench's clock (first rise at T0)."""
-    return edges_t0 + (2 * m - 1) * period / 2
+    """A quarter period after the falling clock edge E(2m-1), by the bench's clock (first rise at T0)."""
+    return edges_t0 + (2 * m - 1) * period / 2 + period / 4
 
 
 def run_one(folder, header, netlist, ph, period, minutes):

@@ -60,7 +60,17 @@ XCL VDD VSS CL RL OL cph_comparator
 XCH VDD VSS CH RH OH cph_comparator
 * Kit latches (transistor level), transparent while SMP is high.
 XLL OL SMP VSS VSS VDD VDD D0 sky130_fd_sc_hd__dlxtp_1
-XLH OH SMP VSS VSS VDD VDD D1 sky130_fd_sc_hd__dlxtp_1
+XLH OHC SMP VSS VSS VDD VDD D1 sky130_fd_sc_hd__dlxtp_1
+* Bubble correction: the IH latch takes OH AND OL, so the pair is always a thermometer code (00, 01,
+* 11) even when the two comparators decide at different speeds (a slow IL comparator behind a fast
+* IH one would otherwise latch 10, which no digit means). Minimum NAND (series nfets twice as wide)
+* and inverter.
+XA1P NH OH VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XA2P NH OL VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XA1N NH OH NA VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XA2N NA OL VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XA3P OHC NH VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XA3N OHC NH VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * Digit complements for the steering pairs (minimum inverters).
 XI0P D0B D0 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XI0N D0B D0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -79,6 +89,9 @@ Cw_CL CL VSS 2f
 Cw_CH CH VSS 2f
 Cw_OL OL VSS 2f
 Cw_OH OH VSS 2f
+Cw_NH NH VSS 1f
+Cw_NA NA VSS 1f
+Cw_OHC OHC VSS 2f
 Cw_D0 D0 VSS 5f
 Cw_D1 D1 VSS 5f
 Cw_D0B D0B VSS 2f

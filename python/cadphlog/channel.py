@@ -67,7 +67,13 @@ def deck(header, netlist, ph, period, conversions, electrode=None, gate_step=Non
     of the sensor: -53 mV per pH, the model's own law), else none.
     """
     stop = T0 + (2 * conversions + stagerule.STAGES + 0.5) * period / 2
-    includes = [f".include {ROOT / 'cells' / name}.spice" for name in LEVELS] + [f".include {ROOT / 'models' / name}.spice" for name in MODELS]
+    # The levels above the leaves come from cells/, except those the netlist already defines (the
+    # sign-off tool supplies a cell that a bench names, such as cph_stage): ngspice would keep the
+    # first of two definitions silently.
+    defined = {line.split()[1].lower() for line in Path(netlist).read_text().splitlines()
+               if line.lower().startswith(".subckt") and len(line.split()) > 1}
+    includes = [f".include {ROOT / 'cells' / name}.spice" for name in LEVELS if name not in defined]
+    includes += [f".include {ROOT / 'models' / name}.spice" for name in MODELS]
     d = " ".join(digit_nodes())
     if electrode:
         pwl = " ".join(f"{t:.6g} {v:.6g}" for t, v in electrode)

@@ -14,6 +14,20 @@ Table values used (W/L = 4/2 sweeps, |VDS| 0.6 V):
 
 ## cph_comparator VDD VSS IIN IREF OUT
 
+**The cell in cells/ is now a third cut** (made when the channel was integrated, 2026-12-22): a
+plain high-impedance current comparator (reference copied 1:1 twice, nfet_01v8 then pfet_01v8,
+W/L 4/16 each, into the comparison node IIN; three inverters), with no feedback, so no hysteresis
+and no oscillation. The two earlier cuts below are kept as the record of what was tried: in the
+whole channel the first cut's comparator output oscillated (full swing every 10 to 30 ns, above
+VDD), which upset its latch during hold, and the second cut decided in 580 ns at tt and not at all
+on one side at ss_cold and ff_hot. The third cut decides slowly near its threshold: IIN is slewed by
+the difference current (about 10 fF over 0.9 V), so 1 % (3 nA at IL) takes microseconds and the
+`decision` row is unmet (`signoff sim signoff/cadphlog.toml decide --corner tt`, 2026-12-22,
+schematic: no decision within the 1 us window in any of the four cases; 0.45 .. 0.6 uA of supply,
+about 1 uW). In the channel a late decision only moves a stage's threshold by a few %, which the
+1.5-bit redundancy absorbs (up to about +-40 %); the transfer row holds at tt (README).
+
+
 Ports and directions as planned, no change: IREF is sourced into the port by the stage (pfet leg,
 300 or 600 nA) and sunk inside by an nfet diode; IIN is sunk from the port by the stage (nfet leg
 carrying the held signal) and the comparator sources a copy of IREF into it; OUT = 1 (VDD) when

@@ -23,6 +23,19 @@ Runs that made the figures:
 - Sizing tables: `cadphlog.tables.build` (the `make tables` generator, run with two workers
   into `runs/signal/tables`), 2026-12-22 18:02 UTC.
 
+## The squarer in cells/ now (integration, 2026-12-22)
+
+The loop devices of cells/cph_squarer.spice are now W/L 50/0.5 in two fingers (25 um^2 each) and
+the 5 pF bootstrap capacitor is gone. With the W/L 1000/1 loop of the passes below, a stage at a
+constant 414 nA input gave a residue that swung between 0.4 and 7 uA from phase to phase (node X,
+M1's diode with about 2 pF at signal current, never settled); with the small loop the residue
+repeats within 0.1 % (412 nA at each hold end; by-hand stage bench, tt, schematic) and the whole
+channel converts. The price is measured: row `square` 5.13 % at tt
+(`signoff sim signoff/cadphlog.toml square --corner tt`, 2026-12-22, schematic; W/L 100 to 300 at
+other lengths gave 3.0 to 7 %, so the law error follows current density, not DIBL) and a loop
+sigma(VT) of 0.68 mV a device (square_mismatch). The sections below describe the large-loop
+passes and stay as their record.
+
 ## Ports, current directions, voltage ranges (as planned, no port change)
 
 | Cell | Port | Current | Voltage (tt / ss_cold / ff_hot, full scale 1.6 uA) |

@@ -24,6 +24,7 @@ and no figure for it.
 
 import argparse
 import concurrent.futures
+import fcntl
 import os
 import subprocess
 import sys
@@ -48,13 +49,13 @@ def step_time(edges_t0, period, m):
     return edges_t0 + (2 * m - 1) * period / 2 + period / 4
 
 
-def run_one(folder, header, netlist, ph, period, minutes):
+def run_one(folder, header, netlist, ph, period, minutes, after=AFTER_STEP):
     """One channel run; returns (seconds, log path). Raises RuntimeError when ngspice fails."""
     folder.mkdir(parents=True, exist_ok=True)
     m = BEFORE_STEP
     t_step = step_time(channel.T0, period, m)
     shift = -MV_PER_PH * (far_end(ph) - ph)
-    deck = channel.deck(header, netlist, ph, period, BEFORE_STEP + AFTER_STEP, gate_step=(t_step, shift))
+    deck = channel.deck(header, netlist, ph, period, BEFORE_STEP + after, gate_step=(t_step, shift))
     (folder / "transfer.sp").write_text(deck)
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
     log = folder / "run.log"
@@ -113,6 +114,7 @@ def main(argv=None):
     parser.add_argument("--ph", type=float, nargs="*", default=PHS)
     parser.add_argument("--jobs", type=int, default=7)
     parser.add_argument("--minutes", type=float, default=10)
+    parser.add_argument("--after", type=int, default=AFTER_STEP, help="samples converted after the step (out-of-range check)")
     args = parser.parse_args(argv)
     if args.signoff:
         folder = Path(os.environ["SIGNOFF_DIR"])
@@ -125,8 +127,14 @@ def main(argv=None):
         netlist = channel.own_netlist(folder)
     phs = [int(p) if float(p).is_integer() else p for p in args.ph]
     failures, results = [], {}
+    # One corner's seven runs at a time on the machine: the sign-off tool may start the bench at
+    # several corners together, and each ngspice run is to keep a core of its own.
+    lock_path = channel.ROOT / "build" / "transfer.lock"
+    lock_path.parent.mkdir(parents=True, exist_ok=True)
+    lock = open(lock_path, "w")
+    fcntl.flock(lock, fcntl.LOCK_EX)
     with concurrent.futures.ThreadPoolExecutor(max_workers=min(args.jobs, len(phs))) as pool:
-        futures = {pool.submit(run_one, folder / f"ph{ph}", header, netlist, ph, args.period, args.minutes): ph for ph in phs}
+        futures = {pool.submit(run_one, folder / f"ph{ph}", header, netlist, ph, args.period, args.minutes, args.after): ph for ph in phs}
         for future in concurrent.futures.as_completed(futures):
             ph = futures[future]
             try:
@@ -141,8 +149,11 @@ def main(argv=None):
     if failures:
         print(f"# transfer: {len(failures)} of {len(phs)} runs failed", file=sys.stderr)
         return 1
-    if sorted(results) != PHS:
+    if sorted(results) != PHS:  # a partial or out-of-range set: every code of every run, no figure
         for ph in sorted(results):
+            wave = waveform.read(folder / f"ph{ph}" / "wave.txt")
+            codes = [code for _, _, code in digits.codes(wave, vdd)]
+            print(f"# pH {ph}: codes {codes} (the step to pH {far_end(ph)} before sample {BEFORE_STEP})")
             print(f"code_ph{ph} = {results[ph][0]}")
         return 0
     for name, value in figures(results).items():

@@ -83,3 +83,17 @@ def test_rejection_main_missing_and_garbled(tmp_path):
     assert rejection.main([str(tmp_path)]) == 1
     (tmp_path / "wave.txt").write_text("time v(clk)\n0 0\n1e-9 zz\n")
     assert rejection.main([str(tmp_path)]) == 1
+
+
+def test_step_sign_follows_the_isfet_model(tmp_path):
+    # the model: V(G) - V(Gi) = 53 mV x (pH - 7); the step source Vstep vg gis adds 53 mV a pH unit
+    model = (transfer.channel.ROOT / "models" / "cph_isfet.spice").read_text()
+    assert "Vph G Gi {0.053*(ph-7)}" in model
+    assert transfer.step_volts(4) == pytest.approx(0.318)
+    assert transfer.step_volts(10) == pytest.approx(-0.318)
+    assert transfer.step_volts(7) == pytest.approx(-0.159)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* no cells\n")
+    deck = transfer.channel.deck(tmp_path / "h.spice", netlist, 4, 1e-6, 2, gate_step=(3e-6, transfer.step_volts(4)))
+    assert "Vstep vg gis pwl(0 0 3e-06 0 3.002e-06 0.318)" in deck
+    assert "Xis isd gis src src cph_isfet" in deck

@@ -63,8 +63,8 @@ def deck(header, netlist, ph, period, conversions, electrode=None, gate_step=Non
     """The channel deck at one pH, long enough for samples 0 .. conversions-1 to leave stage 8.
 
     electrode: [(t, volts)] steps of the reference electrode (PWL), else 0.9 V.
-    gate_step: (t, volts): a step at t of a source in series with the ISFET's gate only (a pH step
-    of the sensor: -53 mV per pH, the model's own law), else none.
+    gate_step: (t, volts): a step at t of V(vg) - V(gis), a source in series with the ISFET's gate
+    only (a pH step of the sensor: +53 mV per pH up, as the model's own V(G) - V(Gi)), else none.
     """
     stop = T0 + (2 * conversions + stagerule.STAGES + 0.5) * period / 2
     # The levels above the leaves come from cells/, except those the netlist already defines (the

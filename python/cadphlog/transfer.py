@@ -44,6 +44,12 @@ def far_end(ph):
     return PHS[-1] if ph < 7 else PHS[0]
 
 
+def step_volts(ph):
+    """The gate step V(vg) - V(gis) that takes the ISFET from pH ph to the far end: +53 mV a pH unit,
+    the same sense as the model's own series source (V(G) - V(Gi) = 53 mV x (pH - 7))."""
+    return MV_PER_PH * (far_end(ph) - ph)
+
+
 def step_time(edges_t0, period, m):
     """A quarter period after the falling clock edge E(2m-1), by the bench's clock (first rise at T0)."""
     return edges_t0 + (2 * m - 1) * period / 2 + period / 4
@@ -54,8 +60,7 @@ def run_one(folder, header, netlist, ph, period, minutes, after=AFTER_STEP):
     folder.mkdir(parents=True, exist_ok=True)
     m = BEFORE_STEP
     t_step = step_time(channel.T0, period, m)
-    shift = -MV_PER_PH * (far_end(ph) - ph)
-    deck = channel.deck(header, netlist, ph, period, BEFORE_STEP + after, gate_step=(t_step, shift))
+    deck = channel.deck(header, netlist, ph, period, BEFORE_STEP + after, gate_step=(t_step, step_volts(ph)))
     (folder / "transfer.sp").write_text(deck)
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
     log = folder / "run.log"

@@ -38,9 +38,32 @@ figure is named; `signoff sim` runs were made on 2026-12-22 by the command given
 
 | Row (limit) | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|
-@RESULTS@
+| transfer_tt: worst code error after two-point correction, pH 4..10 (at most 3 LSB, tt) | **1.83 LSB, met** (at pH 9) | | | R1 |
+| transfer: the same at every corner, stages extracted (at most 3 LSB) | 1.83 LSB | not measured: pH 6 did not settle within one code; about 6.5 LSB at pH 7 from the others | 2.0 LSB | R1, R2, R3 |
+| power: supply, worst pH point (at most 360 uW, tt) | **197 uW, met** | (142 uW) | (272 uW) | R1, R2, R3 |
+| rejection: code shift for +-20 mV on the electrode, pH 7 (at most 1 LSB) | **0 LSB, met** | **0 LSB, met** | **1 LSB, met** | R4 |
+| decision: +-1 % of IL and IH within 100 ns | no decision within 1 us | no decision within 1 us | no decision within 1 us | R5 |
+| offset: mean +-3 sigma within +-8 % (30 samples, tt) | not measured: 10 samples never trip in the +-20 % ramp; 24 IL trips: 0.9 .. 6.8 % | | | R6 |
+| square: within 3 % of IIN^2/IREF, output 100 nA .. 1.6 uA | 5.13 % | 11.3 % (a point refused as invalid) | 4.53 % | R7 |
+| square_mismatch: every one of 30 samples within 3 % (tt) | 4.4 .. 13.1 %, 30 outside | | | R7 |
+| clamp_pm: clamp phase margin at pH 4, 7, 10 (at least 55 deg) | **69.1 deg min, met** | **66.3 deg min, met** | **73.8 deg min, met** | R8 |
+| startup: reference after a slow ramp, 0 C and 70 C (at least 200 nA) | **365.6 / 448.9 nA, met** | **325.9 / 401.8 nA, met** | **421.7 / 515.9 nA, met** | R9 |
+| clock gaps (own rows, 5 .. 15 ns) | **9.33 ns, met** | **13.03 ns, met** | **7.17 ns, met** | R10 |
+| transfer_step (own row): first code after a pH step to the far end (at most 3 LSB) | 13 LSB (pH 10 to 4 gives 63 against 50); right from the third sample | | | R11 |
+| model_agreement, dnl_max, dnl_min, missing_codes, ctrl_*, flow_* | not built | | | |
 
-Codes at tt (run R1): @CODES@
+Runs (schematic, 2026-12-22, from the project root):
+R1 `signoff sim signoff/cadphlog.toml transfer --corner tt`; R2 the same, `--corner ss_cold`;
+R3 `--corner ff_hot`; R4 `signoff sim signoff/cadphlog.toml rejection --corner C` (C = tt,
+ss_cold, ff_hot); R5 `signoff sim ... decide --corner C`; R6 `signoff sim ... offset --corner tt`
+(30 mismatch samples); R7 `signoff sim ... square --corner C` (30 samples at tt); R8 and R9
+`signoff sim ... clamp` and `... startup` at each corner (front-end notes); R10
+`signoff sim ... clkgen --corner C`; R11 `make channel` (python3 -m cadphlog.transfer --corner tt).
+Each pH run of the transfer bench took 150 to 283 s on one ngspice thread (the longest with ten
+runs sharing eight cores). The CI run on a clean clone repeats every row; its verdict and
+duration are in its log (`.ci/run`).
+
+Codes at tt (run R1), pH 4 to 10: 50, 75, 104, 132, 159, 186, 211 (ss_cold, R2: 35, 64, not settled, 125, 150, 180, 202; ff_hot, R3: 63, 84, 108, 132, 156, 179, 201). Out of range (by hand, `python3 -m cadphlog.transfer --ph 2 12 --after 5`, tt): pH 2 gives code 0 and pH 12 code 255 in every conversion; after a step to pH 10 the pH 2 run gives 217, 225, then 211 (pH 10's own code) from the third sample on, and the pH 12 run after a step to pH 4 gives 88, 48, then 50 (pH 4's code): no node stays stuck, and the next in-range pH converts correctly from the third sample.
 
 Not built yet, and listed in signoff/pending: the real-number pipeline model and its DNL, the
 conversion control (cph_ctrl) with its bench and its flow, the drawn stage (layout, DRC, LVS,

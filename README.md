@@ -49,7 +49,7 @@ figure is named; `signoff sim` runs were made on 2026-12-22 by the command given
 | clamp_pm: clamp phase margin at pH 4, 7, 10 (at least 55 deg) | **69.1 deg min, met** | **66.3 deg min, met** | **73.8 deg min, met** | R8 |
 | startup: reference after a slow ramp, 0 C and 70 C (at least 200 nA) | **365.6 / 448.9 nA, met** | **325.9 / 401.8 nA, met** | **421.7 / 515.9 nA, met** | R9 |
 | clock gaps (own rows, 5 .. 15 ns) | **9.33 ns, met** | **13.03 ns, met** | **7.17 ns, met** | R10 |
-| transfer_step (own row): first code after a pH step to the far end (at most 3 LSB) | 13 LSB (pH 10 to 4 gives 63 against 50); right from the third sample | | | R11 |
+| transfer_step (own row): first code after a pH step to the far end (at most 3 LSB) | 13 LSB (pH 10 to 4 gives 63 against 50); right from the third sample | not measured (two runs refused) | 7 LSB | R11, CI |
 | model_agreement, dnl_max, dnl_min, missing_codes, ctrl_*, flow_* | not built | | | |
 
 Runs (schematic, 2026-12-22, from the project root):
@@ -60,8 +60,13 @@ ss_cold, ff_hot); R5 `signoff sim ... decide --corner C`; R6 `signoff sim ... of
 `signoff sim ... clamp` and `... startup` at each corner (front-end notes); R10
 `signoff sim ... clkgen --corner C`; R11 `make channel` (python3 -m cadphlog.transfer --corner tt).
 Each pH run of the transfer bench took 150 to 283 s on one ngspice thread (the longest with ten
-runs sharing eight cores). The CI run on a clean clone repeats every row; its verdict and
-duration are in its log (`.ci/run`).
+runs sharing eight cores). CI: `HOME=$(mktemp -d) bash .ci/run` on a clean clone of main with the shared folder beside it,
+2026-12-22 21:29 to 21:50 UTC: tests 35 passed; `signoff run` SIGNOFF OPEN (7 of 25 spec items
+passed: transfer_tt 1.833 LSB, power 197.1 uW, rejection 1 LSB worst, clamp_pm 66.3 deg worst,
+startup 325.9 nA worst, both clock gaps; every other item is on signoff/pending); CI duration
+1256 s. Its transfer runs gave the same codes as R1 to R3, and at ss_cold the pH 4 run was
+refused because a digit moved inside its hold phase after the step (latch_hold on the pending
+list).
 
 Codes at tt (run R1), pH 4 to 10: 50, 75, 104, 132, 159, 186, 211 (ss_cold, R2: 35, 64, not settled, 125, 150, 180, 202; ff_hot, R3: 63, 84, 108, 132, 156, 179, 201). Out of range (by hand, `python3 -m cadphlog.transfer --ph 2 12 --after 5`, tt): pH 2 gives code 0 and pH 12 code 255 in every conversion; after a step to pH 10 the pH 2 run gives 217, 225, then 211 (pH 10's own code) from the third sample on, and the pH 12 run after a step to pH 4 gives 88, 48, then 50 (pH 4's code): no node stays stuck, and the next in-range pH converts correctly from the third sample.
 

@@ -29,6 +29,19 @@ and [design-notes-decide.md](design-notes-decide.md).
   every channel run failed with "Mismatch of .subckt ... .ends". Fix: the line restored; the
   transfer bench stops with the ngspice log named, as it should.
 
+- **The pH step of the transfer bench went the wrong way.** Cause: the series source Vstep vg gis
+  was given -53 mV a pH unit of the wanted change, but V(vg) - V(gis) is the ISFET model's own
+  sense (V(G) - V(Gi) = 53 mV x (pH - 7)), so a step meant for pH 4 -> 10 took the sensor to
+  about pH -2; the first transfer_step figures (180 LSB) and a first out-of-range recovery run were
+  void. Fix: step_volts() with the model's sense and a test that reads the model file and the deck.
+- **Stage digits 10 (IH above, IL below).** Cause: the two comparators decide at different speeds
+  from their previous states, so the IH latch could hold 1 while the IL latch held 0; the rejection
+  bench refused the run. Fix: bubble correction, the IH latch takes OH AND OL.
+- **A digit that moves while its latch holds (ss_cold, open).** Seen at pH 4 and 5 at ss_cold:
+  the IH comparator's slow node crossed its threshold during the hold phase and the latch output
+  followed although GATE was low; the same kit latch holds in a bench of its own at ss, 0 C,
+  1.62 V. Cause not found yet (pending: latch_hold).
+
 ## Blocks (summaries; causes and fixes in the block notes)
 
 - Comparator, three cuts: a class-AB feedback comparator (-1 % in 440 ns), a follower-shunted

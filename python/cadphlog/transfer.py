@@ -56,7 +56,7 @@ def step_time(edges_t0, period, m):
 
 
 def run_one(folder, header, netlist, ph, period, minutes, after=AFTER_STEP):
-    """One channel run; returns (seconds, log path). Raises RuntimeError when ngspice fails."""
+    """One channel run; returns its ngspice time in seconds. Raises RuntimeError when ngspice fails."""
     folder.mkdir(parents=True, exist_ok=True)
     m = BEFORE_STEP
     t_step = step_time(channel.T0, period, m)
@@ -81,7 +81,11 @@ def run_one(folder, header, netlist, ph, period, minutes, after=AFTER_STEP):
 
 
 def judge(folder, ph, vdd, period):
-    """(settled code, first code after the step, power in W) from one run's waveform."""
+    """(settled code, first code after the step, power in W) from one run's waveform.
+
+    The power is the mean over E(2 first) .. E(2m), from stage 1's sample phase of the first settled
+    conversion to that of sample m; its last quarter period follows the pH step.
+    """
     wave = waveform.read(folder / "wave.txt", ["clk", "i(vdd)"] + channel.digit_nodes())
     conversions = digits.codes(wave, vdd)
     before = [c for c in conversions if c[0] < BEFORE_STEP]

@@ -50,3 +50,12 @@ about 2 % sigma, about 1 LSB of DNL at stage 1 (0.46 LSB per 1 %). The rule for 
 sigma budget of 0.25 % for each ratio, a fixed-seed mismatch run of the stage's Isq legs, and the
 sampled ratios put through the DNL model, held to +-1 LSB with no missing code. Until then it is a
 pending item (isq_mismatch).
+
+## The transfer bench on the machine
+
+The transfer bench (python/cadphlog/transfer.py) runs its seven pH points as seven ngspice
+processes, one thread each. The sign-off tool may start it at several corners at once, so the
+bench takes an exclusive lock (build/transfer.lock) around its seven runs: one corner's runs at a
+time, each with a core of its own; .ci/run gives the tool three jobs (`signoff run -j 3`), so the
+other benches go on beside it. In the clean-clone CI run of 2026-12-22 each pH run took 168 to
+240 s (limit 300 s) and the whole of CI 1256 s.

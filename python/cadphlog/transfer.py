@@ -8,8 +8,8 @@ settled code of that end's own run: a channel too slow to follow an array scan s
 
 The step: a quarter period after the falling clock edge E(2m-1), so a quarter period after stage 1
 has taken sample m-1 and a quarter period before it starts sampling sample m (the first sample of
-the new pH), a source in series with the ISFET's gate moves it by -53 mV per pH (the ISFET model's
-own law). Sample m is read after a quarter period of readout settling plus stage 1's sample phase.
+the new pH), a source in series with the ISFET's gate steps V(vg) - V(gis) by +53 mV a pH unit up
+(the sense of the ISFET model's own series source, step_volts). Sample m is read after a quarter period of readout settling plus stage 1's sample phase.
 
 Printed (name = number): code_ph4 .. code_ph10, err_lsb (worst code error after the two-point
 correction from the pH 4 and pH 10 codes), err_ph (where), power_uw (mean supply power over the
@@ -31,7 +31,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import channel, digits, linearity, power, stagerule, waveform
+from . import channel, digits, linearity, power, waveform
 
 PHS = [4, 5, 6, 7, 8, 9, 10]
 SETTLED = 4          # conversions whose codes give the pH's code
@@ -58,8 +58,7 @@ def step_time(edges_t0, period, m):
 def run_one(folder, header, netlist, ph, period, minutes, after=AFTER_STEP):
     """One channel run; returns its ngspice time in seconds. Raises RuntimeError when ngspice fails."""
     folder.mkdir(parents=True, exist_ok=True)
-    m = BEFORE_STEP
-    t_step = step_time(channel.T0, period, m)
+    t_step = step_time(channel.T0, period, BEFORE_STEP)
     deck = channel.deck(header, netlist, ph, period, BEFORE_STEP + after, gate_step=(t_step, step_volts(ph)))
     (folder / "transfer.sp").write_text(deck)
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
@@ -80,8 +79,8 @@ def run_one(folder, header, netlist, ph, period, minutes, after=AFTER_STEP):
     return seconds
 
 
-def judge(folder, ph, vdd, period):
-    """(settled code, first code after the step, power in W) from one run's waveform.
+def judge(folder, ph, vdd):
+    """(settled code, first code after the step, power in W, every code in order) from one run's waveform.
 
     The power is the mean over E(2 first) .. E(2m), from stage 1's sample phase of the first settled
     conversion to that of sample m; its last quarter period follows the pH step.
@@ -97,7 +96,7 @@ def judge(folder, ph, vdd, period):
     first = BEFORE_STEP - SETTLED
     supply = [-i for i in wave["i(vdd)"]]
     watts = power.average_power(wave["time"], supply, vdd, edges[2 * first], edges[2 * BEFORE_STEP])
-    return code, after[0][2], watts
+    return code, after[0][2], watts, [c for _, _, c in conversions]
 
 
 def figures(results):
@@ -149,7 +148,7 @@ def main(argv=None):
             try:
                 seconds = future.result()
                 print(f"run_s_ph{ph} = {seconds:.1f}", flush=True)
-                results[ph] = judge(folder / f"ph{ph}", ph, vdd, args.period)
+                results[ph] = judge(folder / f"ph{ph}", ph, vdd)
                 print(f"# pH {ph}: code {results[ph][0]}, first code after the step {results[ph][1]}, "
                       f"{results[ph][2] * 1e6:.1f} uW", flush=True)
             except (RuntimeError, waveform.WaveformError, ValueError) as error:
@@ -160,16 +159,14 @@ def main(argv=None):
         return 1
     if sorted(results) != PHS:  # a partial or out-of-range set: every code of every run, no figure
         for ph in sorted(results):
-            wave = waveform.read(folder / f"ph{ph}" / "wave.txt")
-            codes = [code for _, _, code in digits.codes(wave, vdd)]
-            print(f"# pH {ph}: codes {codes} (the step to pH {far_end(ph)} before sample {BEFORE_STEP})")
+            print(f"# pH {ph}: codes {results[ph][3]} (the step to pH {far_end(ph)} before sample {BEFORE_STEP})")
             print(f"code_ph{ph} = {results[ph][0]}")
         return 0
     for name, value in figures(results).items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
     print("# pH   code   first code after the step (to pH)   power (uW)")
     for ph in PHS:
-        code, after, watts = results[ph]
+        code, after, watts = results[ph][:3]
         print(f"# {ph:>2}   {code:>4}   {after:>4} (pH {far_end(ph)})   {watts * 1e6:.1f}")
     return 0
 

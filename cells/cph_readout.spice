@@ -1,6 +1,7 @@
 * cph_readout: ISFET/REFET readout. A five-transistor OTA clamp holds the ISFET and REFET drains
 * equal; nfet translinear loops take the fourth root of each branch current, then divide:
 *   I_OUT = I_C (I_RE / I_IS)^(1/4),  I_C = 400 nA,  I_IS / I_RE = exp(-53 mV (pH - 7) / (n UT)).
+* The clamp OTA is slew-boosted by two rectifying helper pairs (off at the operating point).
 * Ports:
 *   VDD, VSS  supply.
 *   ISD       ISFET drain (the ISFET's current flows out of this port into the ISFET).
@@ -72,12 +73,33 @@ XMAP1 D1 D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=
 XMAP2 GO D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * MAT: tail, a 400 nA leg of NB.
 XMAT TA NB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Slew boost: helper pairs on the same inputs, each with a 1.6 uA tail against a 1.2 uA threshold,
+* so a rectified excess flows only beyond about 35 mV of input (off at the operating point).
+* Down (ISD above RFD): pfet pair, excess into the nfet diode HDD, copied x5 out of GO.
+XHP1 XD RFD THP VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XHP2 VSS ISD THP VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* HPT: four IB1 units (1.6 uA); HDT: three NB units (1.2 uA); equal fingers keep the 4:3 ratio.
+XHPT THP IB1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=5.04 L=2 nf=3 ad=0.97 as=0.97 pd=7.0 ps=7.0
+XHDT XD NB VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* HDD, BDG: short L and 1 um fingers: a small fast node, ratio 5 whatever the narrow-width shift.
+XHDD XD XD VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBDG GO XD VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=5 ad=0.87 as=0.87 pd=7.0 ps=7.0
+* Up (RFD above ISD): nfet pair, excess into the pfet diode HUD, copied x5 into GO.
+XHN1 XU RFD THN VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XHN2 VDD ISD THN VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XHNT THN NB VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=4 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XHUT XU IB1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=5.04 L=2 nf=3 ad=0.97 as=0.97 pd=7.0 ps=7.0
+XHUD XU XU VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBUG GO XU VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=0.35 nf=10 ad=1.45 as=1.74 pd=12.0 ps=14.0
 * CC: dominant pole at GO (MIM 20 x 20 um, about 0.8 pF): loop UGF 0.6 .. 1.4 MHz over the
 *     corners, below the ISD pole I_IS / (UT C_ISD) at the minority current.
 XCC GO VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20
 * RGB: about 1 kohm of poly between GO and GC: the clamp bench's injection point (a series
 *      voltage injected across it in Norton form); its pole with MCI's gate is above 1 GHz.
 XRGB GO GC VSS sky130_fd_pr__res_high_po_0p35 l=1
+* CB: MIM 11 x 11 um (about 0.25 pF) across MCI's gate and source: ISD follows GC when the clamp
+*     slews down, where the minority ISFET alone would discharge ISD at 12 .. 30 nA.
+XCB GC ISD sky130_fd_pr__cap_mim_m3_1 W=11 L=11
 * --- loop references: legs of NL at 400 nA (W/L 4/4). MLYD (I_C) is 5 % wider: it centres
 *     I_OUT at 400 nA at pH 7, tt (the loops' own errors otherwise leave it 3 % low).
 XLY1R R1A NL VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -92,32 +114,32 @@ XR1X R1C R1A VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=0.5 nf=8 ad=4.64 as=5.8 pd=3
 XR1Y VDD R1C R1A R1A sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XR1P R1E R1E VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XR1Q R1O R1C R1E R1E sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-* A1 turned round by a pfet_01v8_lvt mirror W/L 8/4 (32 um^2, sigma VT 1.9 mV): long L, as the
-* copy's drain sits 0.3 .. 0.6 V below the diode's (W/L 4/2 left a +7 % error at 30 nA).
-XR1D R1O R1O VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XR1M R2C R1O VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* A1 turned round by a pfet_01v8_lvt mirror W/L 2/2: 4 um^2 a device, so that the diode node
+* settles in about 60 ns at 30 nA (W/L 8/4 took about 250 ns after a pH step).
+XR1D R1O R1O VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XR1M R2C R1O VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * --- sqrt2 of the REFET branch: A1 into R2C, A2 out of R2O; all W/L 16 -----------------------
 XR2X R2C R2A VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XR2Y VDD R2C R2A R2A sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XR2P R2E R2E VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XR2Q R2O R2C R2E R2E sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XR2D R2O R2O VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XR2M DC R2O VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XR2D R2O R2O VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XR2M DC R2O VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * --- sqrt1 and sqrt2 of the ISFET branch (the same sizes) ----------------------------------
 XS1X S1C S1A VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=0.5 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 XS1Y VDD S1C S1A S1A sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XS1P S1E S1E VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XS1Q S1O S1C S1E S1E sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XS1D S1O S1O VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XS1M S2C S1O VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XS1D S1O S1O VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS1M S2C S1O VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XS2X S2C S2A VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XS2Y VDD S2C S2A S2A sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XS2P S2E S2E VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XS2Q S2O S2C S2E S2E sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 * B2 turned round twice (pfet mirror, then nfet diode ZN and mirror W/L 4/4) so that it is
 * SUNK from the divider's node DE.
-XS2D S2O S2O VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XS2M ZN S2O VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XS2D S2O S2O VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS2M ZN S2O VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XZN ZN ZN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XZM DE ZN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * --- divider: A2 into DC, I_C out of DA, B2 out of DE; MDO sinks I_OUT -----------------------
@@ -167,4 +189,8 @@ Cw_DC DC VSS 2f
 Cw_DA DA VSS 2f
 Cw_DE DE VSS 2f
 Cw_DK DK VSS 2f
+Cw_XD XD VSS 2f
+Cw_XU XU VSS 2f
+Cw_THP THP VSS 2f
+Cw_THN THN VSS 2f
 .ends cph_readout

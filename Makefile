@@ -1,12 +1,12 @@
 # cadphlog: make tables (gm/ID tables from kit sweeps), make test (pytest), make signoff,
 # make channel (the whole channel at typical: a table of pH against code),
-# make readout-step / readout-law CORNER=ss_cold (the readout's own checks at a corner, runs/).
+# make readout-step / readout-law / clamp-full CORNER=ss_cold (the readout's own checks, runs/).
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)/python
 
 CORNER ?= tt
 
-.PHONY: all tables test signoff channel readout-step readout-law clean
+.PHONY: all tables test signoff channel readout-step readout-law clamp-full clean
 all: tables test
 
 tables:
@@ -23,7 +23,7 @@ channel:
 
 # A plain deck at a corner: the header the transfer bench writes by hand, then the deck with its
 # .lib line and vdd replaced and its paths taken one level further down.
-readout-step readout-law:
+readout-step readout-law clamp-full:
 	mkdir -p runs/$@_$(CORNER)
 	$(PYTHON) -c "from cadphlog import channel; channel.own_header('runs/$@_$(CORNER)', '$(CORNER)')"
 	sed -e 's|^\.lib .*|.include header.spice|' -e '/sky130_fd_sc_hd.spice/d' -e '/^\.param vdd=/d' \

@@ -5,8 +5,9 @@
 * OUT loaded by stage 1's input device (pfet_01v8_lvt diode W=2 L=2).
 * Loop break: a series voltage is injected (Middlebrook) between the OTA output GO and the clamp
 * cascode's gate GC, written in Norton form as an AC current across the readout's 1 kohm poly
-* resistor RGB that joins them. GC drives only a gate, so the loop gain is T = -V(GO)/V(GC)
-* (the loading error is the ratio of GO's impedance to GC's, under 1 % up to the UGF).
+* resistor RGB that joins them. T = -V(GO)/V(GC); GC drives MCI's gate and the bootstrap
+* capacitor CB, and the loading error at the UGF is 1.4 to 4.2 % (benches/clamp_full.sp combines
+* voltage and current injection: this bench reads the margin 1 to 5 degrees low).
 * Prints pm_deg (phase margin), ugf_hz (unity loop-gain frequency), gain_db (T at 1 Hz).
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/cph_bias.spice

@@ -73,18 +73,21 @@ XMAP1 D1 D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=
 XMAP2 GO D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * MAT: tail, a 400 nA leg of NB.
 XMAT TA NB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* Slew boost: helper pairs on the same inputs, each with a 1.6 uA tail against a 1.2 uA threshold,
-* so a rectified excess flows only beyond about 35 mV of input (off at the operating point).
-* Down (ISD above RFD): pfet pair, excess into the nfet diode HDD, copied x5 out of GO.
+* Slew boost: helper pairs on the OTA's inputs; a threshold current takes each pair's drain current
+* and only the excess flows, so the boost is off at the operating point (pA at every corner).
+* Down (ISD above RFD): pfet pair, tail 3 units against 2 (on beyond about 25 mV), excess into the
+* nfet diode HDD, copied x5 out of GO.
 XHP1 XD RFD THP VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XHP2 VSS ISD THP VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* HPT: four IB1 units (1.6 uA); HDT: three NB units (1.2 uA); equal fingers keep the 4:3 ratio.
+* HPT: three IB1 units (1.2 uA); HDT: two NB units (0.8 uA); equal fingers keep the 3:2 ratio.
 XHPT THP IB1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=5.04 L=2 nf=3 ad=0.97 as=0.97 pd=7.0 ps=7.0
 XHDT XD NB VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-* HDD, BDG: short L and 1 um fingers: a small fast node, ratio 5 whatever the narrow-width shift.
+* HDD, BDG: L 0.5 and 1 um fingers: a small fast node, ratio 5 whatever the narrow-width shift.
 XHDD XD XD VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XBDG GO XD VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=5 ad=0.87 as=0.87 pd=7.0 ps=7.0
-* Up (RFD above ISD): nfet pair, excess into the pfet diode HUD, copied x5 into GO.
+* Up (RFD above ISD): nfet pair, tail 4 NB units against 3 IB1 units (on beyond about 35 mV),
+* excess into the pfet diode HUD, copied x10 into GO. HUD, BUG: pfet_01v8, not lvt: an lvt copy
+* leaked 0.5 uA into GO at ff_hot and pulled the clamp 100 mV off.
 XHN1 XU RFD THN VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XHN2 VDD ISD THN VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XHNT THN NB VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=4 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
@@ -114,8 +117,8 @@ XR1X R1C R1A VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=0.5 nf=8 ad=4.64 as=5.8 pd=3
 XR1Y VDD R1C R1A R1A sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XR1P R1E R1E VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XR1Q R1O R1C R1E R1E sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-* A1 turned round by a pfet_01v8_lvt mirror W/L 2/2: 4 um^2 a device, so that the diode node
-* settles in about 60 ns at 30 nA (W/L 8/4 took about 250 ns after a pH step).
+* A1 turned round by a pfet_01v8_lvt mirror W/L 2/2: 4 um^2 a device (W/L 8/4 put 64 um^2 on the
+* node, which recovered with about 100 ns at tt after a pH step).
 XR1D R1O R1O VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XR1M R2C R1O VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * --- sqrt2 of the REFET branch: A1 into R2C, A2 out of R2O; all W/L 16 -----------------------

@@ -1,12 +1,14 @@
 # Design notes: front end (cph_bias, cph_readout, ISFET and REFET models)
 
 Every figure on this page is **schematic** (cells as hand-written netlists, junction areas and
-estimated wire loads, kit models), from runs made on 2026-12-22. Locked rows come from
-`signoff sim signoff/cadphlog.toml clamp --corner C` and `... startup --corner C` (C = tt,
-ss_cold, ff_hot). The own checks `benches/readout_law.sp` and `benches/readout_step.sp` are plain
-ngspice decks, not in the sign-off configuration; they were run with the kit's `.lib` sections
-rebuilt for the locked corners (tt 27 C 1.8 V; ss with high resistors and capacitors, 0 C,
-1.62 V; ff with low resistors and capacitors, 70 C, 1.98 V).
+estimated wire loads, kit models). The bias figures and the readout's first cut come from runs of
+2026-12-22; the slew-boosted readout's from runs of 2026-12-22/23 (section "Second cut"). Locked
+rows come from `signoff sim signoff/cadphlog.toml BENCH --corner C` (C = tt, ss_cold, ff_hot);
+the own checks (`benches/readout_law.sp`, `benches/readout_step.sp`, `benches/clamp_full.sp`) are
+plain ngspice decks outside the sign-off configuration, run at a corner by
+`make readout-law CORNER=C` (and `readout-step`, `clamp-full`): the Makefile writes the same
+header as the transfer bench by hand (the kit's `.lib` section for the process, the resistor and
+capacitor files of the corner, `.temp`, vdd) into `runs/TARGET_C/` and runs the deck there.
 
 Sizing data: the project's gm/ID tables (`make tables`, python/cadphlog/tables.py; W/L 4/2,
 |VDS| 0.6 V):
@@ -66,86 +68,162 @@ ten consumer diodes):
 
 ## cph_readout VDD VSS ISD RFD SRC IB1 IB2 OUT
 
-Ports as planned. Directions: ISD and RFD carry the ISFET's and REFET's drain currents out of the
-cell; SRC: the cell sinks 2.0 uA (1.6 uA tail for the pair plus 400 nA from the cascode-bias
-diode MVC, which hangs between VCAS and SRC); IB1, IB2: pfet_01v8_lvt diodes W 1.68 L 2 from
-which cph_bias sinks 400 nA each; OUT sinks I_OUT from stage 1's IN.
+Ports and directions unchanged: ISD and RFD carry the ISFET's and REFET's drain currents out of
+the cell; SRC: the cell sinks 2.0 uA (1.6 uA tail plus 400 nA from the cascode-bias diode MVC);
+IB1, IB2: pfet_01v8_lvt diodes W 1.68 L 2 from which cph_bias sinks 400 nA each; OUT sinks I_OUT
+from stage 1's IN.
 
-Structure (62 devices):
-- Tail: five 400 nA legs (nfet W/L 4/4) of a diode fed from IB1; SRC sits at 0.37 .. 0.61 V.
-- Drains: REFET through an nfet_01v8_lvt cascode MCR whose gate VCAS = V(SRC) + VGS(MVC); ISFET
-  through MCI, whose gate the clamp drives. Above each, a pfet_01v8_lvt diode (PR, PI) and a copy
-  into the loops.
-- Clamp: five-transistor OTA (nfet_01v8_lvt pair W/L 8/0.5, pfet_01v8_lvt mirror, 400 nA tail),
-  + input RFD, - input ISD, output GO with a 0.8 pF MIM cap, then 1 kohm of poly (RGB) to MCI's
-  gate. ISD = RFD within 12 mV at every corner and pH (the OTA's systematic offset).
-- Loops (each two gate-source drops, top devices in isolated p-wells):
-  sqrt1 A1^2 = I x 100 nA, sqrt2 A2^2 = A1 x 400 nA for each branch, divider
-  I_OUT = I_C A2/B2; pfet_01v8_lvt mirrors (W/L 8/4) turn each loop output into the next input;
-  B2 is turned twice (pfet, then nfet W/L 4/4) to be sunk from the divider; MDK cascodes MDO.
-- "Constant" drains: the clamp makes the drains equal; their common level follows VCAS minus
-  MCR's VGS, so it moves 0.3 V from pH 4 to 10 (tt: 0.86 .. 0.54 V). With equal drains the pair's
-  ratio does not depend on that level.
+Structure (75 devices): tail (five 400 nA legs of NB), REFET cascode MCR with gate
+VCAS = V(SRC) + VGS(MVC), ISFET cascode MCI driven by the clamp, pfet_01v8_lvt diodes PR and PI
+with copies into the loops, the five-transistor clamp OTA (nfet_01v8_lvt pair W/L 8/0.5,
+pfet_01v8_lvt mirror W/L 2/2, 400 nA tail, 0.8 pF MIM at GO, 1 kohm RGB to GC), the slew boost
+(below), and the loops: sqrt1 A1^2 = I x 100 nA, sqrt2 A2^2 = A1 x 400 nA per branch, divider
+I_OUT = I_C A2/B2.
 
-### Results
+### Second cut: slew boost (DR16)
 
-Row `clamp_pm` (loop gain by Middlebrook voltage injection across RGB, `.ac` 1 Hz .. 1 GHz):
+What limited the step (first cut, `runs/x` exploratory deck: front end into a pfet diode, pH
+4 <-> 10, tt): the OTA slewed GO 0.5 V at 400 nA into 0.8 pF (about 1.1 us), and then, in the
+4 -> 10 direction, the ISD node had to fall 0.31 V with only the ISFET's new minority current
+(28 nA at tt; the plan gives about 9 nA at 0 C) to discharge it; while ISD falls, the charge of
+its 57 fF comes out of the ISFET's current, MCI's current (and so PI's) falls short, and the B
+chain follows with its own time constants (the loop mirrors W/L 8/4 put 64 um^2 of gate on a
+node: about 100 ns at tt). At 740 ns I_OUT was 7 % (4 -> 10) and 16 % (10 -> 4) off at tt.
 
-| Corner | pm_deg pH 4 | pH 7 | pH 10 | ugf (pH 10) | gain at 1 Hz |
-|---|---|---|---|---|---|
-| tt | 85.8 | 87.6 | 69.1 | 0.90 MHz | 34.5 .. 35.2 dB |
-| ss_cold | 86.8 | 88.4 | 66.3 | 0.61 MHz | 31.2 .. 35.1 dB |
-| ff_hot | 85.4 | 86.8 | 73.8 | 1.28 MHz | 34.6 .. 35.0 dB |
+The changes:
+- Slew boost with a dead zone. Two helper pairs on the OTA's inputs (a pfet pair for the down
+  direction, an nfet pair for the up direction, W/L 4/0.5), each with its own tail; a threshold
+  current takes the pair's drain current and only the excess flows into a small diode (HDD, HUD),
+  copied into GO (x5 down, x10 up: about 2 uA and 4 uA at tt). Down: tail 3 units against 2
+  (on beyond about 25 mV of ISD - RFD); up: 4 against 3 (about 35 mV). At the operating point each
+  rectifier node is held off by the threshold current: the boost devices carry 0.1 pA to 40 pA at
+  every corner and pH (.op, `runs/x/opc_C.sp`), so the small-signal loop is the five-transistor
+  OTA's. The units are the bias devices' own fingers (pfet 1.68/2, nfet 4/4), so the ratios hold
+  at every corner; the copies use 1 um fingers for a ratio free of the narrow-width shift.
+- Bootstrap capacitor CB (MIM 11 x 11 um, about 0.25 pF) across MCI's gate and source: when the
+  clamp slews GC down, ISD follows by capacitive division, so the minority ISFET no longer has to
+  discharge ISD alone. It also moves the low pole at ISD (the minority pole that set the margin at
+  pH 10) into a doublet: the margin rises from 66 .. 74 to 84.6 .. 94.6 degrees at the same UGF.
+- Loop mirrors R1D/R1M, R2D/R2M, S1D/S1M, S2D/S2M from W/L 8/4 to 2/2 (8 um^2 of gate on a node
+  instead of 64): with W/L 8/4 the S1O node recovered with a time constant of about 100 ns at tt
+  after the step (read from the node's waveform). Law error after the two-point correction rose
+  from 1.17 to 1.26 LSB at tt.
+- Power at tt: 13.5 uA (24.3 uW, budget 40 uW) against 10.7 uA; the helper tails are 2.8 uA.
 
-pH 10 is the worst: the ISFET is the minority device there and the pole at ISD is lowest.
+Sizing and trials (exploratory deck `runs/x/step.sp` at the three corners, error of I_OUT at
+740 ns after the step, diode load): every trial is listed in Failures below; the C sweep for CB:
 
-Own check readout_law (I_OUT in nA; margins in codes, 1 code = 1.09 %; "rel" is against the
-range scaled by the bias current, 100 nA x IB/400 nA to 1.6 uA x IB/400 nA, since every
-reference in the channel follows cph_bias; law error: worst distance of log I_OUT from the line
-through pH 4 and pH 10, in codes):
+| CB (um) | tt 4 -> 10 | ss_cold 4 -> 10 | ff_hot 4 -> 10 | ss_cold 6 -> 10 |
+|---|---|---|---|---|
+| 9 x 9 | +14.6 % | +6.5 % | +3.0 % | -3.6 % |
+| 10 x 10 | +8.5 % | +1.4 % | +3.1 % | -7.3 % |
+| 11 x 11 (chosen) | +4.0 % | -3.5 % | +2.6 % | -10.3 % |
+| 12 x 12 | +0.4 % | -7.7 % | +2.0 % | -12.9 % |
 
-| Corner | pH 4 | 5 | 6 | 7 | 8 | 9 | 10 | span | margin lo / hi | rel lo / hi | law err |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 168.7 | 227.0 | 306.0 | 413.6 | 558.1 | 747.9 | 996.0 | 5.90 | 48.2 / 43.7 | 48.6 / 43.3 | 1.17 LSB |
-| ss_cold | 117.1 | 163.8 | 229.3 | 321.8 | 450.4 | 625.1 | 861.0 | 7.35 | 14.6 / 57.2 | 33.4 / 38.3 | 1.57 LSB |
-| ff_hot | 264.6 | 338.8 | 436.2 | 563.8 | 728.1 | 934.7 | 1189.9 | 4.50 | 89.8 / 27.3 | 66.3 / 50.8 | 0.92 LSB |
+The capacitive division fixes the ratio of ISD's fall to GC's fall; the ratio a step needs
+(the drains' common-level change against that plus MCI's change of VGS) differs between a
+full-range step and a partial one and between corners, so no CB serves every case: what is left
+relaxes through CB at the minority current (C n UT / I, about 300 ns). 10 -> 4 and 7 -> 4 steps
+settle within 0.6 % at every corner and CB.
 
-Own check readout_step (electrode unchanged, the ISFET's series source stepped by 53 mV in
-10 ns; time to stay within 0.27 % of the final I_OUT):
+### Results (second cut)
 
-| Corner | pH 9 -> 10 | pH 5 -> 4 |
+Row `clamp_pm` (`signoff sim signoff/cadphlog.toml clamp --corner C --out runs/so_clamp_C`), and
+the own check clamp_full (`make clamp-full CORNER=C`, voltage and current injection combined):
+
+| Corner | pm_deg pH 4 / 7 / 10 (row) | ugf pH 4 / 10 (row) | gain at 1 Hz | ISD - RFD (op) | clamp_full pm pH 4 / 7 / 10 | loading |Tv/Ti| |
+|---|---|---|---|---|---|---|
+| tt | **84.6** / 90.6 / 93.7 | 0.99 / 0.89 MHz | 34.5 .. 35.2 dB | -1.7 .. +6.8 mV | 86.0 / 92.8 / 98.9 | 1.4 .. 4.2 % |
+| ss_cold | **85.9** / 91.6 / 94.6 | 0.71 / 0.61 MHz | 31.2 .. 35.1 dB | -7.2 .. +2.3 mV | 87.5 / 94.0 / 99.6 | 1.7 .. 4.0 % |
+| ff_hot | **84.7** / 89.4 / 90.4 | 1.36 / 1.21 MHz | 34.6 .. 35.0 dB | +3.4 .. +11.8 mV | 86.3 / 91.5 / 95.4 | 1.5 .. 4.2 % |
+
+The UGF at pH 10 is the first cut's (0.90, 0.61, 1.28 MHz). Looked at: |T| and its phase from
+1 Hz to 1 GHz at tt, pH 4 (the lowest margin): one crossing at 0.99 MHz; above 10 MHz |T| stays
+at -17 dB or less (a feed-forward path through CB and the gate capacitances), no second crossing.
+
+Own check readout_step (`make readout-step CORNER=C`: the readout into a real stage 1; first held
+sample after the step against the settled one):
+
+| Corner | 4 -> 10 | 10 -> 4 |
 |---|---|---|
-| tt | 1057 ns | 779 ns |
-| ss_cold | 1587 ns | 1141 ns |
-| ff_hot | 482 ns | 545 ns |
+| tt | +3.96 % (+3.58 LSB) | +0.03 % |
+| ss_cold | -3.03 % (-2.84 LSB) | -0.12 % |
+| ff_hot | +2.66 % (+2.42 LSB) | -0.02 % |
 
-Supply at tt, pH 7: cph_readout 10.69 uA (19.2 uW, budget 30 uW), including its two bias diodes
-(0.8 uA); I_OUT itself (0.41 uA) comes from stage 1's copier. cph_bias 1.28 uA (2.3 uW).
+First cut, the same figure: 7 % and 16 % at tt (diode load). Looked at, at ss_cold and tt, 4 -> 10
+(the deciding nodes GO, GC, ISD, RFD, PI, S1O, the held current): the boost brings GO within
+40 mV in about 300 ns (tt) to 500 ns (ss_cold); the error at 740 ns is PI's (MCI's current short by the charge still
+moving through CB: PI 12 mV above its final value at tt), not the slew.
 
-Minority-branch node capacitance (ss_cold, from the node admittance at 50 MHz, devices and wire
-loads included): PI 17 fF and PR 17 fF; the square-root input nodes S1C and R1C 39 fF;
-ISD 57 fF and RFD 51 fF.
+Row transfer_step through the channel (`PYTHONPATH=python python3 -m cadphlog.transfer --corner C
+--jobs 2 --out runs/full_C`, all seven pH, each run from its own operating point, the step a
+quarter period after the falling edge before sample 7); each pH run took 53 .. 90 s on one thread:
+
+| Corner | codes pH 4 .. 10 | first code after the step (settled code of the far end) | step_err_lsb | err_lsb |
+|---|---|---|---|---|
+| tt | 51, 76, 104, 131, 157, 183, 209 | 4: 212 (209), 5: 209, 6: 207; 7: 50 (51), 8: 51, 9: 50, 10: 51 | **3, met** | 1.33 |
+| ss_cold | 35, 64, 90, 124, 149, 178, 201 | 4: 198 (201), 5: 195, 6: 193; 7..10: 35 (35) | 8 | 6 (pH 7) |
+| ff_hot | 64, 84, 108, -, -, 177, 198 | 4: 202 (198), 5: 200, 6: 199; 9: 64 (64), 10: 64 | no figure (4 at pH 4) | - |
+
+At ff_hot the extraction refused the pH 7 and pH 8 runs before any step (stage 2 in sample 0 and
+stage 7 in sample 2 latched D1 high with D0 low); the first cut's ff_hot run had given all seven.
+First cut: 13 LSB at tt and 7 LSB at ff_hot; ss_cold gave no figure.
+
+Row rejection (`signoff sim signoff/cadphlog.toml rejection --corner C --out runs/so_rej_C`):
+ss_cold 0 LSB (met); tt and ff_hot refused ("the channel has not settled": tt codes 131 x 8,
+then 127, 127, 131, 131 at -20 mV; ff_hot 132, 132, 131, 128, 132 x 7, 130). Rerun by hand at tt
+with the readout's nodes saved (`runs/rej_dbg`): stage 1's held current is 413.2 .. 413.4 nA,
+414.6 .. 414.9 nA and 412.1 .. 412.4 nA at the three levels, settled from the first sample after
+each step (the readout's own rejection is +-0.35 %, 0.3 LSB); samples 8 and 9 (code 127) hold
+412.14 and 412.11 nA, samples 10 and 11 (code 131) 412.13 and 412.38 nA: the code moves
+downstream of stage 1's copier.
+
+Own check readout_law (`make readout-law CORNER=C`; I_OUT in nA, margins in codes):
+
+| Corner | pH 4 | 5 | 6 | 7 | 8 | 9 | 10 | span | margin lo / hi | rel lo / hi | law err | readout supply |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 170.4 | 227.7 | 305.0 | 410.0 | 549.9 | 732.2 | 967.9 | 5.68 | 49.2 / 46.4 | 49.6 / 46.0 | 1.26 LSB | 13.50 uA |
+| ss_cold | 117.1 | 163.0 | 227.2 | 317.5 | 442.3 | 610.7 | 836.1 | 7.14 | 14.6 / 59.9 | 33.5 / 41.0 | 1.69 LSB | 10.34 uA |
+| ff_hot | 269.1 | 341.8 | 436.8 | 560.9 | 719.5 | 916.9 | 1158.1 | 4.30 | 91.3 / 29.8 | 67.8 / 53.3 | 0.96 LSB | 18.25 uA |
+
+Crossings (once, outside CI; clamp bench):
+
+| Case | Run | pm_deg pH 4 / 7 / 10 | ugf pH 4 | gain at 1 Hz, pH 4 |
+|---|---|---|---|---|
+| ff, 1.62 V, 70 C, low res | `signoff sim ... clamp --corner ff_hot --at vdd=1.62` | 87.7 / 89.5 / 90.3 | 1.21 MHz | 25.1 dB |
+| ss, 1.62 V, 70 C, high res | `signoff sim ... clamp --corner ss_cold --at temp=70` | 89.6 / 91.0 / 92.6 | 0.75 MHz | 26.2 dB |
+| ss, 0 C, 1.62 V, low res and cap | plain deck, header with res_low__cap_low (`runs/xres`) | 85.3 / 90.6 / 93.3 | 1.13 MHz | 30.0 dB |
+| ff, 70 C, 1.98 V, high res and cap | plain deck, header with res_high__cap_high (`runs/xres`) | 86.7 / 90.4 / 91.6 | 0.83 MHz | 34.8 dB |
+
+At 1.62 V and 70 C the loop gain at pH 4 falls to 25 .. 26 dB (35 dB at 1.8 V): a device of the
+clamp is near the edge of saturation there (ISD - RFD still -4.9 and -7.5 mV).
+
+### First cut (record)
+
+Five-transistor OTA without boost, loop mirrors W/L 8/4. clamp_pm 69.1 / 66.3 / 73.8 degrees
+(worst, pH 10) at tt / ss_cold / ff_hot, UGF at pH 10 0.90 / 0.61 / 1.28 MHz; readout_law margins
+48.2 / 43.7 (tt), 14.6 / 57.2 (ss_cold), 89.8 / 27.3 (ff_hot), law error 1.17 / 1.57 / 0.92 LSB;
+settling to 0.27 % after pH 9 -> 10 and 5 -> 4: 1057 / 779 ns (tt), 1587 / 1141 ns (ss_cold),
+482 / 545 ns (ff_hot); supply 10.69 uA (19.2 uW) at tt.
 
 ### Not met / open
 
-- Minority nodes above 30 fF: ISD and RFD (51 .. 57 fF; about half is the ISFET/REFET model's
-  own drain, W 48 um with its gate overlap; halving the model's width gave 40 fF) and the
-  square-root inputs (39 fF, the W/L 16 top devices' gates). The clamp margin holds (66 deg and
-  more) and the steps settle in 1.6 us at ss_cold, but the 30 fF figure is not met.
-- Law error after two-point correction: 0.9 .. 1.6 LSB against the +-0.5 LSB budget. About
-  +-0.87 LSB of it is the pair itself (the slope factor of the ISFET/REFET changes between the
-  minority and the majority current, so the fourth root of their ratio is S-shaped in pH); the rest
-  is the pfet copies of the branch currents (their drains sit 0.4 .. 0.55 V from the diodes', a
-  +23 % error at 30 nA against +2 % at 1.6 uA) and the divider's bow. Next: copies with equal
-  drain voltages (a cascode held at the diode's level), then the divider's remaining bow.
-- Span 4.5 (ff_hot) .. 7.35 (ss_cold), 5.9 at tt: the loops give an exponent of about 0.24 (each
-  square root 0.485 .. 0.49) and the copy errors narrow it further; the plan expects 6.8 .. 8.3 at
-  27 C. The codes per pH fall in proportion; the margins stay above 10 codes.
-- Absolute margin at ss_cold, pH 4: 14.6 codes against 100 nA (33 against the bias-scaled range).
-- Mismatch of the readout is not simulated (no locked row). Expected gain error from the pfet
-  copies (W/L 3/1, sigma VT 6.3 mV a device) is several percent at the minority current.
-- Settling at ss_cold (1.6 us) is longer than one conversion; the plan's transfer runs start
-  from each pH's operating point, so this bounds only how fast a sensor array may be scanned.
+- transfer_step: 3 LSB at tt (met), 8 LSB at ss_cold (pH 6 -> 10), no figure at ff_hot (4 LSB at
+  pH 4; two runs refused before the step). The 10 -> 4 direction is within 1 LSB at every corner;
+  the 4 -> 10 direction is left with the minority branch: ISD's charge moves through CB at the
+  minority current after the boost. Tried and dropped: a sink on ISD from the down boost (4 to
+  8 % at 740 ns), a capacitive copy of ISD's slew current into PI (slower: its mirror starts from
+  zero current), narrower dead zones (5:3, better at tt, worse at ss_cold), CB 9 to 16 um.
+  What would remove it: drains whose common level does not move with pH (each drain held at a
+  fixed offset from a pH-independent level rather than from SRC), so that ISD need not travel.
+- 0.55 % within 740 ns: met for 10 -> 4 at every corner; 4 -> 10 gives 2.7 .. 4.0 %.
+- Minority nodes above 30 fF (ISD and RFD 51 .. 57 fF, the square-root inputs 39 fF): unchanged;
+  ISD now also carries the helper pairs' gates (two W/L 4/0.5 devices).
+- Law error after two-point correction: 0.96 .. 1.69 LSB against +-0.5 LSB (unchanged causes:
+  the pair's slope factor, the pfet copies of the branch currents, the divider).
+- Mismatch of the readout is not simulated (no locked row); the boost's dead zone (25 and 35 mV)
+  is several sigma of the helper pairs' offset (W/L 4/0.5, about 3 mV nfet, 5.5 mV pfet), and a
+  boost that came on at the operating point would add transconductance at GO, not a DC error.
 
 ## ISFET and REFET models
 
@@ -159,17 +237,28 @@ units; per unit 1.38 at the ends, 1.31 near pH 7).
   eight other consumers, electrode at 0.9 V through 10 kohm and 10 pF, OUT into stage 1's input
   diode (pfet_01v8_lvt W/L 2/2). The loop is broken inside the readout: an AC current across the
   1 kohm resistor RGB between the OTA output GO and the cascode gate GC is a series voltage source
-  in Norton form (the bench names the nets xr.go and xr.gc, as ngspice names a subcircuit's nets).
-  GC drives only MCI's gate, so T = -V(GO)/V(GC); prints pm_deg, ugf_hz, gain_db and the clamp's
-  ISD - RFD at the operating point. The method needs the schematic's net names: an extracted
-  readout must keep GO and GC.
+  in Norton form (the bench names the nets xr.go and xr.gc, as ngspice names a subcircuit's nets);
+  T = -V(GO)/V(GC); prints pm_deg, ugf_hz, gain_db and the clamp's ISD - RFD at the operating
+  point. GC now drives MCI's gate and the bootstrap capacitor CB, so the voltage-only method has a
+  loading error of 1.4 to 4.2 % at the UGF; it reads the margin 1 to 5 degrees low (clamp_full).
+  The method needs the schematic's net names: an extracted readout must keep GO and GC.
+- `benches/clamp_full.sp` (own check): the same break, run twice (series voltage, then a shunt
+  current into GC) and combined by Middlebrook's formula T = (Tv Ti - 1)/(Tv + Ti + 2), which holds
+  whatever loads GC; prints pm_deg_phP, ugf_hz_phP and load_pct_phP (|Tv/Ti| at the UGF) at pH 4,
+  7 and 10.
 - `benches/startup.sp` (row startup): supply ramp 0 V to {vdd} in 100 us through 1 ohm with 100 pF,
   ten consumer diodes each behind a 0 V meter; prints iref_na (IB10 at 150 us), iref_min_na,
   vdd_end_v; stops with an error if the transient ends early.
 - `benches/readout_law.sp` (own check): pH 4 .. 10 by alterparam and reset, an .op each; each
   point must raise I_OUT by 15 % or the run fails (a failed .op keeps old values).
-- `benches/readout_step.sp` (own check): two transients of 20 us, steps at 2 us; prints the drift
-  over the last 2 us so that the final value's standing can be judged (0.03 % or less).
+- `benches/readout_step.sp` (own check): the front end into a real cph_stage (stage 1, clocked
+  by cph_clkgen from the 1 MHz bench clock through 1 kohm; its residue into a pfet diode). The
+  ISFET steps pH 4 -> 10 and 10 -> 4 at 2.95 us, a quarter period after a falling clock edge, as
+  the transfer bench does; the held current of the stage's copier leg (MLS) is read in the middle
+  of the hold phases: the first sample after the step against the settled one, in % and in LSB;
+  the drift between the last two holds shows that the reference has settled; a step that does not
+  move the held current 3x stops the run. (The first version stepped 9 -> 10 and 5 -> 4 into a
+  diode and timed the settling to 0.27 %.)
 
 ## Failures
 
@@ -188,3 +277,23 @@ units; per unit 1.38 at the ends, 1.31 near pH 7).
   cascode MDK (gate VCAS) and X, Z at W/L 16: 1.17 LSB. Longer loop L (1 um) and longer branch
   copies (W/L 6/2) were tried and did not move the figure; they were dropped.
 - First startup bench: ngspice refused `all` as a vector name (a reserved word). Renamed.
+- Slew boost sensed from the OTA's own mirror (copies of MA1's current on D1) came on 200 ns
+  after the step at tt. Cause: when MA1 turns off, D1 rises only as fast as its diode's current
+  decays.
+  Fix: separate helper pairs whose drains feed the rectifiers directly.
+- A boost mirror diode left alone when the boost ended sank a 1/t tail (about C n UT / t, 1.5 nA
+  at 1 us) from ISD: I_OUT 3 % off 2 us after the step. Fix: every rectifier node is held off by
+  its threshold current, so no diode node is left floating (a bleed first, then the threshold).
+- Boost far weaker than sized at ss_cold (46 nA of rectified excess against about 160 nA, and a
+  copy ratio well under its W ratio). Cause: tail and threshold from devices of different finger
+  width (W 6 against the 4 um unit) gave 1.08 instead of 1.33, and 0.5 um against 5 um copy
+  fingers. Fix: whole units of the bias devices' own fingers, 1 um copy fingers.
+- Clamp 100 mV off (ISD above RFD) and UGF 2 to 4 MHz at ff_hot. Cause: the up boost's
+  pfet_01v8_lvt copy at L 0.35 leaked 0.5 uA into GO with 15 mV of VSG at 70 C (L 0.7 still
+  94 nA). Fix: pfet_01v8 for that diode and copy.
+- A sink on ISD driven by the down boost left ISD lagging or leading GC, so PI starved or surged
+  for the whole slew: 4 to 8 % at 740 ns after 4 -> 10. Replaced by the bootstrap capacitor CB.
+- With CB, a partial step (pH 6 -> 10) over-couples at ss_cold: -8.6 % at 740 ns, -8 LSB in the
+  channel. Cause: CB fixes the ratio of ISD's fall to GC's fall, and that ratio suits only some
+  steps; the rest relaxes at the minority current. Open (transfer_step).
+

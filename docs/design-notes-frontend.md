@@ -176,7 +176,11 @@ with the readout's nodes saved (`runs/rej_dbg`): stage 1's held current is 413.2
 414.6 .. 414.9 nA and 412.1 .. 412.4 nA at the three levels, settled from the first sample after
 each step (the readout's own rejection is +-0.35 %, 0.3 LSB); samples 8 and 9 (code 127) hold
 412.14 and 412.11 nA, samples 10 and 11 (code 131) 412.13 and 412.38 nA: the code moves
-downstream of stage 1's copier.
+downstream of stage 1's copier. The same rerun at ff_hot (`runs/rej_dbg_ff`): the readout's nodes
+and the current stage 1 tracks are the same in samples 2 and 3 (GO 1.1318 V, 557.7 and 557.8 nA
+at the end of the sample phase), but at the hold edge the held current steps to 562.7 nA in
+sample 2 and to 539.7 nA in sample 3 (code 128), and to 553.1 nA in sample 11 (code 130): the
+wobble at ff_hot is made at stage 1's hold edge.
 
 Own check readout_law (`make readout-law CORNER=C`; I_OUT in nA, margins in codes):
 

@@ -1,0 +1,438 @@
+"""Draws the cadphlog cells that are laid out: python3 layout/cph_layout.py build/gds [CELL ...].
+
+Devices come from Magic's sky130 generators; this script places them in rows and wires them:
+each net that a row touches gets one met3 track in the channel above that row, every device
+terminal rises to its track on a met2 stub, and a net that spans rows or is a port gets one met4
+trunk at the cell's right side. Placement (rows, order, dummies) is written out below for each cell.
+"""
+
+import re
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+import gdstk
+
+ROOT = Path(__file__).resolve().parents[1]
+PDK = Path(__import__("os").environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
+
+L = {"nwell": (64, 20), "dnwell": (64, 18), "tap": (65, 44), "psdm": (94, 20), "nsdm": (93, 44),
+     "li": (67, 20), "mcon": (67, 44), "m1": (68, 20), "via1": (68, 44), "m2": (69, 20),
+     "via2": (69, 44), "m3": (70, 20), "via3": (70, 44), "m4": (71, 20),
+     "m4pin": (71, 16), "m4lbl": (71, 5)}
+TRACK = 0.7      # met3 track pitch (0.34 wide, 0.3 apart after via2 enclosure)
+TRUNK = 0.8      # met4 trunk pitch
+GAP = 0.4        # between devices' guard rings in a row
+
+
+def rect(cell, layer, x0, y0, x1, y1):
+    cell.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)),
+                             layer=L[layer][0], datatype=L[layer][1]))
+
+
+# ---- netlist ---------------------------------------------------------------------------------
+
+def spice_lines(path):
+    lines = []
+    for raw in Path(path).read_text().splitlines():
+        raw = raw.split("$")[0].rstrip()
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        elif raw and not raw.startswith("*"):
+            lines.append(raw)
+    return lines
+
+
+def ports_of(path, name):
+    for line in spice_lines(path):
+        tok = line.split()
+        if tok[0].lower() == ".subckt" and tok[1] == name:
+            return tok[2:]
+    raise SystemExit(f"no .subckt {name} in {path}")
+
+
+KIT_SPICE = PDK / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+
+def subckt(name):
+    """Ports and instances of a cell's .subckt: {inst: (kind, model, {pin: net}, W, L, nf)}, where
+    kind is "mos", "kit" (a kit standard cell) or "cell" (a drawn cell of the project)."""
+    path = ROOT / "cells" / f"{name}.spice"
+    ports, insts, inside = None, {}, False
+    for line in spice_lines(path):
+        tok = line.split()
+        if tok[0].lower() == ".subckt" and tok[1] == name:
+            ports, inside = tok[2:], True
+        elif tok[0].lower() == ".ends":
+            inside = False
+        elif inside and tok[0][0] in "Xx":
+            nets = [t for t in tok[1:] if "=" not in t]
+            model = nets.pop()
+            if model.startswith("sky130_fd_pr__") and "fet" in model:
+                par = dict(re.findall(r"(\w+)=([\d.eE+-]+)", line))
+                insts[tok[0]] = ("mos", model, dict(zip("DGSB", nets)), float(par["W"]), float(par["L"]),
+                                 int(par.get("nf", 1)))
+            elif model.startswith("sky130_fd_sc_hd__"):
+                insts[tok[0]] = ("kit", model, dict(zip(ports_of(KIT_SPICE, model), nets)), 0, 0, 0)
+            else:
+                insts[tok[0]] = ("cell", model, dict(zip(ports_of(ROOT / "cells" / f"{model}.spice", model),
+                                                         nets)), 0, 0, 0)
+        elif inside and tok[0][0] in "CcRr":
+            raise SystemExit(f"{name}: a drawn cell keeps no estimated loads or ideal parts ({tok[0]})")
+    if ports is None:
+        raise SystemExit(f"no .subckt {name} in {path}")
+    return ports, insts
+
+
+# ---- devices from Magic ----------------------------------------------------------------------
+
+RING_TCL = """
+proc rbox {x0 y0 x1 y1 layer} { box ${x0}um ${y0}um ${x1}um ${y1}um; paint $layer }
+proc ring {hx hy w layer} {
+  rbox [expr {-$hx-$w}] [expr {-$hy-$w}] [expr {$hx+$w}] [expr {-$hy}] $layer
+  rbox [expr {-$hx-$w}] $hy [expr {$hx+$w}] [expr {$hy+$w}] $layer
+  rbox [expr {-$hx-$w}] [expr {-$hy}] [expr {-$hx}] $hy $layer
+  rbox $hx [expr {-$hy}] [expr {$hx+$w}] $hy $layer
+}
+proc pocket {hx hy} {
+  rbox [expr {-$hx-1.03}] [expr {-$hy-1.03}] [expr {$hx+1.03}] [expr {$hy+1.03}] dnwell
+  ring $hx $hy 1.43 nwell
+  ring [expr {$hx+0.5}] [expr {$hy+0.5}] 0.41 nsubdiff
+  ring [expr {$hx+0.62}] [expr {$hy+0.62}] 0.17 nsubdiffcont
+  ring [expr {$hx+0.54}] [expr {$hy+0.54}] 0.33 locali
+  ring [expr {$hx+0.62}] [expr {$hy+0.62}] 0.17 viali
+  ring [expr {$hx+0.56}] [expr {$hy+0.56}] 0.29 metal1
+}
+"""
+
+
+def magic(folder, lines):
+    script = folder / "run.tcl"
+    script.write_text(RING_TCL + "\n".join(lines + ["quit -noprompt"]) + "\n")
+    run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile",
+                          str(PDK / "libs.tech/magic/sky130A.magicrc"), str(script)],
+                         cwd=folder, capture_output=True, text=True, timeout=300)
+    if run.returncode:
+        raise SystemExit(f"magic failed in {folder}:\n{run.stdout[-2000:]}{run.stderr[-2000:]}")
+
+
+def read_one(path, prefix):
+    if not path.exists():
+        raise SystemExit(f"magic did not write {path}")
+    lib = gdstk.read_gds(str(path))
+    return [c for c in lib.cells if c.name.startswith(prefix)][0]
+
+
+def make_devices(keys, folder):
+    """One cell a device (model, finger width, L, nf, pocket) from Magic's generator. A pocket
+    device (an nfet whose body is not VSS) sits in its own p-well: deep n-well, n-well ring, n-tap."""
+    folder.mkdir(parents=True, exist_ok=True)
+    keys = sorted(keys)
+    tcl = []
+    for i, (model, w, l, nf, _) in enumerate(keys):
+        tcl += [f"load dev{i} -silent", "box 0 0 0 0",
+                f"magic::gencell sky130::{model} m{i} w {w} l {l} nf {nf} guard 1 viagt 100 botc 0",
+                f"gds write dev{i}.gds"]
+    magic(folder, tcl)
+    cells, rings = {}, []
+    for i, key in enumerate(keys):
+        src = read_one(folder / f"dev{i}.gds", "sky130_fd_pr__")
+        cell = gdstk.Cell("dev_%s_w%g_l%g_nf%d%s" % (key[0].replace("sky130_fd_pr__", ""), *key[1:4],
+                                                     "_pw" if key[4] else ""))
+        for p in src.polygons:
+            cell.add(p.copy())
+        (x0, y0), (x1, y1) = cell.bounding_box()
+        if abs(x0 + x1) > 1e-6 or abs(y0 + y1) > 1e-6:
+            raise SystemExit(f"{cell.name}: Magic's device is not centred")
+        if key[4]:
+            rings.append((i, x1 + 0.35, y1 + 0.35))
+        cells[key] = cell
+    if rings:
+        magic(folder, sum([[f"load ring{i} -silent", f"pocket {hx:.3f} {hy:.3f}", f"gds write ring{i}.gds"]
+                           for i, hx, hy in rings], []))
+        for i, hx, hy in rings:
+            cells[keys[i]] = (cells[keys[i]], read_one(folder / f"ring{i}.gds", f"ring{i}"))
+    return {k: (v if isinstance(v, tuple) else (v, None)) for k, v in cells.items()}
+
+
+def terminals(cell):
+    """Stripes (x, y0, y1) left to right, the gate bar (x0, x1, y0, y1) and the body bar, from met1."""
+    m1 = [p.bounding_box() for p in cell.polygons if (p.layer, p.datatype) == L["m1"]]
+    top = max(b[1][1] for b in m1)
+    body = [b for b in m1 if b[1][1] == top][0]
+    stripes = sorted([b for b in m1 if (b[1][1] - b[0][1]) > (b[1][0] - b[0][0]) and b is not body],
+                     key=lambda b: b[0][0])
+    smax = max(b[1][1] for b in stripes)
+    gates = [b for b in m1 if b[0][1] > smax and b is not body]
+    return ([((b[0][0] + b[1][0]) / 2, b[0][1], b[1][1]) for b in stripes],
+            (min(b[0][0] for b in gates), max(b[1][0] for b in gates), gates[0][0][1], gates[0][1][1]),
+            body)
+
+
+def via1(cell, x, y, m1=True, mcon=False):
+    """A met2 landing at (x, y): via1 on a met1 pad (and an mcon under it for an li pin)."""
+    if mcon:
+        rect(cell, "mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+    if m1:
+        rect(cell, "m1", x - 0.145, y - 0.16, x + 0.145, y + 0.16)
+    rect(cell, "via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+    rect(cell, "m2", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+
+
+def mos_item(dev, ring):
+    """A Magic device with its landings: pins [(terminal, x, y)], S and D alternating by stripe."""
+    cell = gdstk.Cell(dev.name + "_w")
+    cell.add(gdstk.Reference(dev))
+    stripes, gate, body = terminals(dev)
+    pins = []
+    for i, (sx, sy0, sy1) in enumerate(stripes):   # MOS source and drain are interchangeable
+        y = max(sy0 + 0.16, sy1 - 0.25)
+        via1(cell, sx, y)
+        pins.append(("S" if i % 2 == 0 else "D", sx, y))
+    gx0, gx1, gy0, gy1 = gate
+    xg = max(gx1 - 0.13, stripes[-1][0] + 0.38)     # clear of the last stripe's stub
+    rect(cell, "m1", gx0, gy0, xg + 0.13, gy1)         # joins the fingers' gate contacts
+    via1(cell, xg, (gy0 + gy1) / 2)
+    pins.append(("G", xg, (gy0 + gy1) / 2))
+    xb = min(body[0][0] + 0.2, stripes[0][0] - 0.38)  # clear of the first stripe's stub
+    via1(cell, xb, (body[0][1] + body[1][1]) / 2)
+    pins.append(("B", xb, (body[0][1] + body[1][1]) / 2))
+    if ring:
+        for p in ring.polygons:
+            cell.add(p.copy())
+        (rx0, _), (_, ry1) = ring.bounding_box()
+        via1(cell, rx0 + 0.8, ry1 - 0.725)             # the n-well ring's tap, top left
+        pins.append(("W", rx0 + 0.8, ry1 - 0.725))
+    return cell, pins
+
+
+KIT_GDS = PDK / "libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
+KIT_PINS = {   # where a landing fits on each pin's li without crossing the cell's own met1
+    "sky130_fd_sc_hd__dlxtp_1": {"GATE": (0.21, 1.075), "D": (1.625, 1.04), "Q": (5.29, 0.58)},
+    "sky130_fd_sc_hd__dlxtn_1": {"GATE_N": (0.21, 1.075), "D": (1.60, 1.04), "Q": (5.305, 0.58)},
+}
+_kit, KIT_W = {}, {}
+
+
+def kit_item(model):
+    """A kit cell behind two tap cells (wells and substrate tied), with landings on its pins and rails."""
+    if not _kit:
+        _kit.update({c.name: c for c in gdstk.read_gds(str(KIT_GDS)).cells})
+    tap, std = _kit["sky130_fd_sc_hd__tapvpwrvgnd_1"], _kit[model]
+    cell = gdstk.Cell(model + "_t")
+    cell.add(gdstk.Reference(tap, (0, 0)), gdstk.Reference(tap, (0.46, 0)), gdstk.Reference(std, (0.92, 0)))
+    width = 0.92 + boundary(std)
+    KIT_W[cell.name] = width
+    rect(cell, "m1", 0, -0.24, width, 0.24)     # the rails, as drawn metal
+    rect(cell, "m1", 0, 2.48, width, 2.96)
+    pins = [("VGND", 0.2, 0.0), ("VPWR", 0.6, 2.72)]
+    via1(cell, 0.2, 0.0)
+    via1(cell, 0.6, 2.72)
+    for pin, (x, y) in KIT_PINS[model].items():
+        via1(cell, 0.92 + x, y, mcon=True)
+        pins.append((pin, 0.92 + x, y))
+    return cell, pins
+
+
+def boundary(cell):
+    box = [p.bounding_box() for p in cell.polygons if (p.layer, p.datatype) == (236, 0)][0]
+    return box[1][0] - box[0][0]
+
+
+# ---- one cell ----------------------------------------------------------------------------------
+
+DEVS, MADE = {}, {}     # devices and items made so far: one GDS cell each, shared by every drawn cell
+
+
+class Drawn:
+    """A cell being drawn: items (devices, kit cells, drawn cells) in rows, then tracks and trunks.
+    Each row's pins rise on stubs (met2; met4 from a drawn cell's port) to met3 tracks in the
+    channel above the row, one track a net; a net on several rows, or a port, has a met4 trunk."""
+
+    def __init__(self, name, folder, drawn):
+        self.name = name
+        self.ports, self.insts = subckt(name)
+        self.folder = folder
+        self.drawn = drawn          # {cell name: (gdstk cell, pins)} of drawn cells already made
+        self.cell = gdstk.Cell(name)
+        self.pins = []              # (net, row, x, y, layer)
+        self.rows = []              # (y bottom, y top, x right)
+
+    def key(self, inst, opt):
+        kind, model, nets, w, l, nf = self.insts[inst]
+        pocket = model.startswith("sky130_fd_pr__nfet") and nets["B"] != "VSS" and not opt.get("dummy")
+        return (model, round(w / nf, 4), l, 1 if opt.get("unit") else nf, pocket)
+
+    def place(self, rows):
+        """rows: lists of (instance, option dict): {} a whole device, {"unit": 1} one finger of it
+        (the layout's parallel fingers merge in LVS), {"dummy": NET} a dummy finger tied to NET."""
+        rows = [[(i, o or {}) for i, o in row] for row in rows]
+        keys = {self.key(i, o) for row in rows for i, o in row if self.insts[i][0] == "mos"} - set(DEVS)
+        if keys:
+            DEVS.update(make_devices(keys, self.folder / f"dev{len(DEVS)}"))
+        made = MADE
+        y = 0.0
+        for r, row in enumerate(rows):
+            items = []
+            for inst, opt in row:
+                kind, model, nets, *_ = self.insts[inst]
+                if kind == "mos":
+                    k = self.key(inst, opt)
+                    if k not in made:
+                        made[k] = mos_item(*DEVS[k])
+                    cell, pins = made[k]
+                    if opt.get("dummy"):
+                        nets = {t: opt["dummy"] for t in "DGS"} | {"B": "VSS" if "nfet" in model else "VDD"}
+                    nets = nets | {"W": "VDD"}
+                    layer = "m2"
+                elif kind == "kit":
+                    if model not in made:
+                        made[model] = kit_item(model)
+                    cell, pins = made[model]
+                    layer = "m2"
+                else:
+                    cell, pins = self.drawn[model]
+                    layer = "m4"
+                items.append((cell, [(nets[t], x, yy, layer) for t, x, yy in pins], kind + ("p" if "pfet" in model else "")))
+            gap = max(5.5 if any("_pw" in c.name for c, _, _ in items) else GAP, GAP)
+            x, lo, hi = 0.0, min(c.bounding_box()[0][1] for c, _, _ in items), \
+                max(c.bounding_box()[1][1] for c, _, _ in items)
+            wells = []
+            for cell, pins, kind in items:
+                (bx0, by0), (bx1, by1) = cell.bounding_box()
+                if kind == "kit":
+                    bx0, bx1 = 0.0, KIT_W[cell.name]
+                ox, oy = x - bx0, y - lo
+                self.cell.add(gdstk.Reference(cell, (ox, oy)))
+                if kind == "mosp":
+                    wells.append((ox + bx0, oy + by0, ox + bx1, oy + by1))
+                self.pins += [(n, r, ox + px, oy + py, lay) for n, px, py, lay in pins]
+                x += bx1 - bx0 + (0 if kind == "kit" else gap)
+            if wells:   # one n-well under a row's pfets, whose own wells would be too close
+                rect(self.cell, "nwell", min(w[0] for w in wells), min(w[1] for w in wells),
+                     max(w[2] for w in wells), max(w[3] for w in wells))
+            nets = sorted({p[0] for p in self.pins if p[1] == r})
+            channel = 0.6 + len(nets) * TRACK + (5.0 if gap > GAP else 0.4)
+            self.rows.append((y, y + hi - lo, x, nets))
+            y += hi - lo + channel
+        return self
+
+    def route(self):
+        c = self.cell
+        rows_of = {}
+        for net, row, *_ in self.pins:
+            rows_of.setdefault(net, set()).add(row)
+        trunks = sorted(n for n, rs in rows_of.items() if len(rs) > 1 or n in self.ports)
+        right = max(r[2] for r in self.rows)
+        trunk_x = {n: right + 1.0 + i * TRUNK for i, n in enumerate(trunks)}
+        track_y = {}
+        for r, (y0, y1, _, nets) in enumerate(self.rows):
+            for t, net in enumerate(nets):
+                yt = y1 + 0.6 + t * TRACK + 0.17
+                track_y[(net, r)] = yt
+                stubs = sorted((x, lay) for n, rr, x, _, lay in self.pins if rr == r and n == net)
+                xs = [x for x, _ in stubs]
+                x1 = trunk_x.get(net, xs[-1])
+                rect(c, "m3", xs[0] - 0.2, yt - 0.17, x1 + 0.2, yt + 0.17)
+                last = None
+                for x, lay in stubs:
+                    if lay == "m4":
+                        rect(c, "via3", x - 0.1, yt - 0.1, x + 0.1, yt + 0.1)
+                        rect(c, "m4", x - 0.17, yt - 0.17, x + 0.17, yt + 0.17)
+                        continue
+                    rect(c, "m2", x - 0.14, yt - 0.185, x + 0.14, yt + 0.185)
+                    if last is not None and x - last < 0.7:
+                        rect(c, "m2", last, yt - 0.185, x, yt + 0.185)
+                    if last is None or x - last > 0.45:   # a closer stub shares its neighbour's via
+                        rect(c, "via2", x - 0.1, yt - 0.1, x + 0.1, yt + 0.1)
+                    last = x
+                if net in trunk_x:
+                    rect(c, "via3", x1 - 0.1, yt - 0.1, x1 + 0.1, yt + 0.1)
+        for net, row, x, y, lay in self.pins:
+            w = 0.07 if lay == "m2" else 0.17
+            rect(c, lay, x - w, y, x + w, track_y[(net, row)])
+        top = max(track_y.values()) + 0.5
+        pins = []
+        for net, x in trunk_x.items():
+            ys = [y for (n, r), y in track_y.items() if n == net]
+            y1 = top + 0.5 if net in self.ports else max(ys) + 0.2
+            rect(c, "m4", x - 0.17, min(ys) - 0.2, x + 0.17, y1)
+            if net in self.ports:
+                rect(c, "m4pin", x - 0.17, top, x + 0.17, top + 0.5)
+                c.add(gdstk.Label(net, (x, top + 0.25), layer=L["m4lbl"][0], texttype=L["m4lbl"][1]))
+                pins.append((net, x, top + 0.5))
+        self.port_pins = pins
+        return self
+
+    def write(self, out):
+        lib = gdstk.Library(unit=1e-6, precision=5e-9)
+        lib.add(self.cell, *self.cell.dependencies(True))
+        out.mkdir(parents=True, exist_ok=True)
+        lib.write_gds(str(out / f"{self.name}.gds"))
+        return out / f"{self.name}.gds"
+
+
+# ---- the cells ------------------------------------------------------------------------------------
+
+def cph_comparator(folder, drawn):
+    rows = [
+        [("XMN1", None), ("XMN2", None), ("XI1N", None), ("XI2N", None), ("XI3N", None)],
+        [("XMP1", None), ("XMP2", None), ("XI1P", None), ("XI2P", None), ("XI3P", None)],
+    ]
+    return Drawn("cph_comparator", folder, drawn).place(rows).route()
+
+
+def cph_squarer(folder, drawn):
+    rows = [
+        [("XM1", {"dummy": "VSS", "unit": 1}), ("XM1", {"unit": 1}), ("XM3", {"unit": 1}), ("XM3", {"unit": 1}),
+         ("XM1", {"unit": 1}), ("XM1", {"dummy": "VSS", "unit": 1})],
+        [("XM2", None), ("XM4", None)],
+        [("XF2", None), ("XF3", None), ("XMK", None)],
+        [("XMB2", None), ("XMB3", None)],
+    ]
+    return Drawn("cph_squarer", folder, drawn).place(rows).route()
+
+
+def cph_copier(folder, drawn):
+    rows = [
+        [("XMLS", None), ("XMS", None), ("XMR", None), ("XMLC", None)],
+        [("XMC", None), ("XMD", None), ("XMCS", None), ("XMCC", None)],
+        [("XS1", None), ("XS1D", None), ("XS3", None), ("XS2", None)],
+        [("XI1P", None), ("XI2P", None), ("XN3P1", None), ("XN3P2", None), ("XN2P1", None), ("XN2P2", None)],
+        [("XS4", None), ("XI1N", None), ("XI2N", None), ("XN3N1", None), ("XN3N2", None), ("XN2N1", None),
+         ("XN2N2", None)],
+    ]
+    return Drawn("cph_copier", folder, drawn).place(rows).route()
+
+
+def cph_stage(folder, drawn):
+    rows = [
+        [(i, None) for i in "XMNB XMNC XMSD XMSL XMSH XA1N XA2N XA3N XI0N XI1N".split()],
+        [(i, None) for i in "XMPD XMQ0 XMQ1 XMQ2 XMRL XMRH XMVB XMPC".split()],
+        [(i, None) for i in "XSQ1A XSQ1B XSQ2A XSQ2B XA1P XA2P XA3P XI0P XI1P".split()],
+        [("XLL", None), ("XLH", None)],
+        [("XCP", None), ("XCL", None), ("XCH", None)],
+        [("XSQ", None)],
+    ]
+    return Drawn("cph_stage", folder, drawn).place(rows).route()
+
+
+CELLS = {"cph_comparator": cph_comparator, "cph_squarer": cph_squarer, "cph_copier": cph_copier,
+         "cph_stage": cph_stage}
+
+
+def main(argv):
+    out = Path(argv[1]) if len(argv) > 1 else ROOT / "build/gds"
+    names = argv[2:] or list(CELLS)
+    drawn = {}
+    with tempfile.TemporaryDirectory() as tmp:
+        for name in CELLS:
+            d = CELLS[name](Path(tmp) / name, drawn)
+            drawn[name] = (d.cell, d.port_pins)
+            if name in names:
+                print(f"wrote {d.write(out)}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)

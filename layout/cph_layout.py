@@ -262,11 +262,14 @@ class Drawn:
     def key(self, inst, opt):
         kind, model, nets, w, l, nf = self.insts[inst]
         pocket = model.startswith("sky130_fd_pr__nfet") and nets["B"] != "VSS" and not opt.get("dummy")
-        return (model, round(w / nf, 4), l, 1 if opt.get("unit") else nf, pocket)
+        whole = w / nf if opt.get("unit") else w          # one finger of the schematic, or all of it
+        fingers = opt.get("nf", 1 if opt.get("unit") else nf)
+        return (model, round(whole / fingers, 4), l, fingers, pocket)
 
     def place(self, rows):
         """rows: lists of (instance, option dict): {} a whole device, {"unit": 1} one finger of it
-        (the layout's parallel fingers merge in LVS), {"dummy": NET} a dummy finger tied to NET."""
+        (the layout's parallel fingers merge in LVS), {"dummy": NET} a dummy tied to NET, and
+        {"nf": k} that device or unit drawn as k fingers of equal width."""
         rows = [[(i, o or {}) for i, o in row] for row in rows]
         keys = {self.key(i, o) for row in rows for i, o in row if self.insts[i][0] == "mos"} - set(DEVS)
         if keys:
@@ -384,11 +387,10 @@ def cph_comparator(folder, drawn):
 
 
 def cph_squarer(folder, drawn):
+    u = {"unit": 1, "nf": 4}
     rows = [
-        [("XM1", {"dummy": "VSS", "unit": 1}), ("XM1", {"unit": 1}), ("XM3", {"unit": 1}), ("XM3", {"unit": 1}),
-         ("XM1", {"unit": 1}), ("XM1", {"dummy": "VSS", "unit": 1})],
-        [("XM2", None), ("XM4", None)],
-        [("XF2", None), ("XF3", None), ("XMK", None)],
+        [("XM1", u | {"dummy": "VSS"}), ("XM1", u), ("XM3", u), ("XM3", u), ("XM1", u), ("XM1", u | {"dummy": "VSS"})],
+        [("XM2", {"nf": 8}), ("XM4", {"nf": 8}), ("XF2", {"nf": 4}), ("XF3", {"nf": 4}), ("XMK", {"nf": 4})],
         [("XMB2", None), ("XMB3", None)],
     ]
     return Drawn("cph_squarer", folder, drawn).place(rows).route()
@@ -412,8 +414,7 @@ def cph_stage(folder, drawn):
         [(i, None) for i in "XMPD XMQ0 XMQ1 XMQ2 XMRL XMRH XMVB XMPC".split()],
         [(i, None) for i in "XSQ1A XSQ1B XSQ2A XSQ2B XA1P XA2P XA3P XI0P XI1P".split()],
         [("XLL", None), ("XLH", None)],
-        [("XCP", None), ("XCL", None), ("XCH", None)],
-        [("XSQ", None)],
+        [("XCP", None), ("XSQ", None), ("XCL", None), ("XCH", None)],
     ]
     return Drawn("cph_stage", folder, drawn).place(rows).route()
 

@@ -55,10 +55,19 @@ def ports_of(path, name):
 KIT_SPICE = PDK / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
-def subckt(name):
+def find(name):
+    """The cells/ file that defines .subckt name."""
+    for path in sorted((ROOT / "cells").glob("*.spice")):
+        if any(l.split()[:2] == [".subckt", name] for l in spice_lines(path)):
+            return path
+    raise SystemExit(f"no .subckt {name} in cells/")
+
+
+def subckt(name, drawn=()):
     """Ports and instances of a cell's .subckt: {inst: (kind, model, {pin: net}, W, L, nf)}, where
-    kind is "mos", "kit" (a kit standard cell) or "cell" (a drawn cell of the project)."""
-    path = ROOT / "cells" / f"{name}.spice"
+    kind is "mos", "kit" (a kit standard cell) or "cell" (a drawn cell). An instance of any other
+    .subckt of the project is flattened: its devices come in as INST.DEVICE, its inner nets as INST.NET."""
+    path = find(name)
     ports, insts, inside = None, {}, False
     for line in spice_lines(path):
         tok = line.split()
@@ -75,14 +84,35 @@ def subckt(name):
                                  int(par.get("nf", 1)))
             elif model.startswith("sky130_fd_sc_hd__"):
                 insts[tok[0]] = ("kit", model, dict(zip(ports_of(KIT_SPICE, model), nets)), 0, 0, 0)
+            elif model in drawn:
+                insts[tok[0]] = ("cell", model, dict(zip(ports_of(find(model), model), nets)), 0, 0, 0)
             else:
-                insts[tok[0]] = ("cell", model, dict(zip(ports_of(ROOT / "cells" / f"{model}.spice", model),
-                                                         nets)), 0, 0, 0)
+                sub_ports, sub = subckt(model, drawn)
+                outer = dict(zip(sub_ports, nets))
+                for inst, (kind, m, pins, *size) in sub.items():
+                    pins = {t: outer.get(n, f"{tok[0]}.{n}") for t, n in pins.items()}
+                    insts[f"{tok[0]}.{inst}"] = (kind, m, pins, *size)
         elif inside and tok[0][0] in "CcRr":
             raise SystemExit(f"{name}: a drawn cell keeps no estimated loads or ideal parts ({tok[0]})")
     if ports is None:
         raise SystemExit(f"no .subckt {name} in {path}")
     return ports, insts
+
+
+def chain(insts, prefix):
+    """The devices of a flattened instance that form one series chain, in order: (devices, nodes)."""
+    devs = {k: v for k, v in insts.items() if k.startswith(prefix + ".")}
+    first = [k for k, v in devs.items() if v[2]["S"] not in {d[2]["D"] for d in devs.values()}]
+    if len(first) != 1 or len({(v[1], v[3], v[4], v[2]["G"], v[2]["B"]) for v in devs.values()}) != 1:
+        raise SystemExit(f"{prefix}: not one chain of equal devices with one gate")
+    order, nodes = [first[0]], [devs[first[0]][2]["S"], devs[first[0]][2]["D"]]
+    while len(order) < len(devs):
+        nxt = [k for k, v in devs.items() if v[2]["S"] == nodes[-1]]
+        if len(nxt) != 1:
+            raise SystemExit(f"{prefix}: the chain breaks after {order[-1]}")
+        order.append(nxt[0])
+        nodes.append(devs[nxt[0]][2]["D"])
+    return order, nodes
 
 
 # ---- devices from Magic ----------------------------------------------------------------------
@@ -181,15 +211,15 @@ def via1(cell, x, y, m1=True, mcon=False):
 
 
 def mos_item(dev, ring):
-    """A Magic device with its landings: pins [(terminal, x, y)], S and D alternating by stripe."""
+    """A Magic device with its landings: pins [(terminal, x, y)], stripes T0, T1, ... left to right."""
     cell = gdstk.Cell(dev.name + "_w")
     cell.add(gdstk.Reference(dev))
     stripes, gate, body = terminals(dev)
     pins = []
-    for i, (sx, sy0, sy1) in enumerate(stripes):   # MOS source and drain are interchangeable
+    for i, (sx, sy0, sy1) in enumerate(stripes):
         y = max(sy0 + 0.16, sy1 - 0.25)
         via1(cell, sx, y)
-        pins.append(("S" if i % 2 == 0 else "D", sx, y))
+        pins.append((f"T{i}", sx, y))
     gx0, gx1, gy0, gy1 = gate
     xg = max(gx1 - 0.13, stripes[-1][0] + 0.38)     # clear of the last stripe's stub
     rect(cell, "m1", gx0, gy0, xg + 0.13, gy1)         # joins the fingers' gate contacts
@@ -252,7 +282,7 @@ class Drawn:
 
     def __init__(self, name, folder, drawn):
         self.name = name
-        self.ports, self.insts = subckt(name)
+        self.ports, self.insts = subckt(name, set(CELLS))
         self.folder = folder
         self.drawn = drawn          # {cell name: (gdstk cell, pins)} of drawn cells already made
         self.cell = gdstk.Cell(name)
@@ -260,6 +290,10 @@ class Drawn:
         self.rows = []              # (y bottom, y top, x right)
 
     def key(self, inst, opt):
+        if opt.get("chain"):
+            devs, _ = chain(self.insts, inst)
+            kind, model, nets, w, l, nf = self.insts[devs[0]]
+            return (model, w, l, len(devs), False)
         kind, model, nets, w, l, nf = self.insts[inst]
         pocket = model.startswith("sky130_fd_pr__nfet") and nets["B"] != "VSS" and not opt.get("dummy")
         whole = w / nf if opt.get("unit") else w          # one finger of the schematic, or all of it
@@ -271,7 +305,8 @@ class Drawn:
         (the layout's parallel fingers merge in LVS), {"dummy": NET} a dummy tied to NET, and
         {"nf": k} that device or unit drawn as k fingers of equal width."""
         rows = [[(i, o or {}) for i, o in row] for row in rows]
-        keys = {self.key(i, o) for row in rows for i, o in row if self.insts[i][0] == "mos"} - set(DEVS)
+        keys = {self.key(i, o) for row in rows for i, o in row if o.get("chain") or self.insts[i][0] == "mos"}
+        keys -= set(DEVS)
         if keys:
             DEVS.update(make_devices(keys, self.folder / f"dev{len(DEVS)}"))
         made = MADE
@@ -279,14 +314,23 @@ class Drawn:
         for r, row in enumerate(rows):
             items = []
             for inst, opt in row:
-                kind, model, nets, *_ = self.insts[inst]
+                if opt.get("chain"):   # a series chain drawn as one device: each inner stripe one node
+                    devs, nodes = chain(self.insts, inst)
+                    kind, model, first, *_ = self.insts[devs[0]]
+                    nets = {f"T{i}": n for i, n in enumerate(nodes)} | {"G": first["G"], "B": first["B"]}
+                else:
+                    kind, model, nets, *_ = self.insts[inst]
                 if kind == "mos":
                     k = self.key(inst, opt)
                     if k not in made:
                         made[k] = mos_item(*DEVS[k])
                     cell, pins = made[k]
+                    if not opt.get("chain"):   # parallel fingers: S and D alternate (interchangeable)
+                        nets = nets | {f"T{i}": nets["S" if i % 2 == 0 else "D"] for i in range(k[3] + 1)}
                     if opt.get("dummy"):
-                        nets = {t: opt["dummy"] for t in "DGS"} | {"B": "VSS" if "nfet" in model else "VDD"}
+                        nets = {t: opt["dummy"] for t in nets} | {"B": "VSS" if "nfet" in model else "VDD"}
+                    elif opt.get("chain"):     # inner nodes stay on the diffusion, no landing
+                        pins = [p for p in pins if p[0] not in {f"T{i}" for i in range(1, k[3])}]
                     nets = nets | {"W": "VDD"}
                     layer = "m2"
                 elif kind == "kit":
@@ -419,7 +463,24 @@ def cph_stage(folder, drawn):
     return Drawn("cph_stage", folder, drawn).place(rows).route()
 
 
-CELLS = {"cph_comparator": cph_comparator, "cph_squarer": cph_squarer, "cph_copier": cph_copier,
+def cph_isq(folder, drawn):
+    # 2 x 11 units, each mirrored through the array's centre onto a unit of its own leg (D: diode,
+    # A: 1, B: 3, C: 12), except the centre pair A | B; dummies at the two far corners.
+    C, D, B = ["XC%d" % i for i in range(12)], ["XD%d" % i for i in range(4)], ["XB%d" % i for i in range(3)]
+    pairs = [("dummy", "dummy"), (C[0], C[1]), (C[2], C[3]), (D[0], D[1]), (C[4], C[5]), (B[0], B[1]),
+             (D[2], D[3]), (C[6], C[7]), (C[8], C[9]), (C[10], C[11])]
+    grid = [[None, None] for _ in range(11)]
+    slots = [(0, 0), (0, 1), (1, 0), (1, 1), (2, 0), (2, 1), (3, 0), (3, 1), (4, 0), (4, 1)]
+    for (r, c), (a, b) in zip(slots, pairs):
+        grid[r][c], grid[10 - r][1 - c] = a, b
+    grid[5] = ["XA0", B[2]]
+    rows = [[("XC0", {"chain": 1, "dummy": "VDD"}) if u == "dummy" else (u, {"chain": 1}) for u in row]
+            for row in grid]
+    rows.append([(i, None) for i in ("XSQ1A", "XSQ1B", "XSQ2A", "XSQ2B")])
+    return Drawn("cph_isq", folder, drawn).place(rows).route()
+
+
+CELLS = {"cph_isq": cph_isq, "cph_comparator": cph_comparator, "cph_squarer": cph_squarer, "cph_copier": cph_copier,
          "cph_stage": cph_stage}
 
 

@@ -272,6 +272,20 @@ def boundary(cell):
 
 # ---- one cell ----------------------------------------------------------------------------------
 
+MERGED = [(64, 20), (75, 20), (125, 20), (125, 44), (78, 44)]   # n-well, thick oxide, nvt and lvt implants
+
+
+def layer_boxes(cell):
+    """Bounding box of each layer of a cell, its references included."""
+    boxes = {}
+    for p in cell.get_polygons():
+        (a, b), (c, d) = p.bounding_box()
+        k = (p.layer, p.datatype)
+        o = boxes.get(k, (a, b, c, d))
+        boxes[k] = (min(o[0], a), min(o[1], b), max(o[2], c), max(o[3], d))
+    return {k: ((v[0], v[1]), (v[2], v[3])) for k, v in boxes.items()}
+
+
 DEVS, MADE = {}, {}     # devices and items made so far: one GDS cell each, shared by every drawn cell
 
 
@@ -341,24 +355,30 @@ class Drawn:
                 else:
                     cell, pins = self.drawn[model]
                     layer = "m4"
-                items.append((cell, [(nets[t], x, yy, layer) for t, x, yy in pins], kind + ("p" if "pfet" in model else "")))
+                items.append((cell, [(nets[t], x, yy, layer) for t, x, yy in pins], kind))
             gap = max(5.5 if any("_pw" in c.name for c, _, _ in items) else GAP, GAP)
             x, lo, hi = 0.0, min(c.bounding_box()[0][1] for c, _, _ in items), \
                 max(c.bounding_box()[1][1] for c, _, _ in items)
-            wells = []
+            spans = []
             for cell, pins, kind in items:
                 (bx0, by0), (bx1, by1) = cell.bounding_box()
                 if kind == "kit":
                     bx0, bx1 = 0.0, KIT_W[cell.name]
                 ox, oy = x - bx0, y - lo
                 self.cell.add(gdstk.Reference(cell, (ox, oy)))
-                if kind == "mosp":
-                    wells.append((ox + bx0, oy + by0, ox + bx1, oy + by1))
+                if kind.startswith("mos") and "_pw" not in cell.name:
+                    spans.append({lay: (ox + b[0][0], oy + b[0][1], ox + b[1][0], oy + b[1][1])
+                                  for lay, b in layer_boxes(cell).items() if lay in MERGED})
                 self.pins += [(n, r, ox + px, oy + py, lay) for n, px, py, lay in pins]
                 x += bx1 - bx0 + (0 if kind == "kit" else gap)
-            if wells:   # one n-well under a row's pfets, whose own wells would be too close
-                rect(self.cell, "nwell", min(w[0] for w in wells), min(w[1] for w in wells),
-                     max(w[2] for w in wells), max(w[3] for w in wells))
+            # a well or implant that every device of the row has is drawn once across the row,
+            # since the devices' own would be too close to each other
+            for lay in MERGED:
+                if spans and len(spans) == len(items) and all(lay in sp for sp in spans):
+                    b = [sp[lay] for sp in spans]
+                    self.cell.add(gdstk.rectangle((min(v[0] for v in b), min(v[1] for v in b)),
+                                                  (max(v[2] for v in b), max(v[3] for v in b)),
+                                                  layer=lay[0], datatype=lay[1]))
             nets = sorted({p[0] for p in self.pins if p[1] == r})
             channel = 0.6 + len(nets) * TRACK + (5.0 if gap > GAP else 0.4)
             self.rows.append((y, y + hi - lo, x, nets))
@@ -434,8 +454,10 @@ def cph_squarer(folder, drawn):
     u = {"unit": 1, "nf": 4}
     rows = [
         [("XM1", u | {"dummy": "VSS"}), ("XM1", u), ("XM3", u), ("XM3", u), ("XM1", u), ("XM1", u | {"dummy": "VSS"})],
-        [("XM2", {"nf": 8}), ("XM4", {"nf": 8}), ("XF2", {"nf": 4}), ("XF3", {"nf": 4}), ("XMK", {"nf": 4})],
-        [("XMB2", None), ("XMB3", None)],
+        [("XM2", {"nf": 8}), ("XM4", {"nf": 8})],
+        [("XF2", None), ("XF3", None), ("XMK", None), ("XNR", None)],
+        [("XMB2", None), ("XMB3", None), ("XMBR", None)],
+        [("XPD", None), ("XPY", None), ("XCY", None)],
     ]
     return Drawn("cph_squarer", folder, drawn).place(rows).route()
 

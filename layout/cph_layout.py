@@ -6,6 +6,7 @@ terminal rises to its track on a met2 stub, and a net that spans rows or is a po
 trunk at the cell's right side. Placement (rows, order, dummies) is written out below for each cell.
 """
 
+import math
 import re
 import subprocess
 import sys
@@ -82,6 +83,9 @@ def subckt(name, drawn=()):
                 par = dict(re.findall(r"(\w+)=([\d.eE+-]+)", line))
                 insts[tok[0]] = ("mos", model, dict(zip("DGSB", nets)), float(par["W"]), float(par["L"]),
                                  int(par.get("nf", 1)))
+            elif model.startswith("sky130_fd_pr__res_"):
+                par = dict(re.findall(r"(\w+)=([\d.eE+-]+)", line.lower()))
+                insts[tok[0]] = ("res", model, dict(zip("ABR", nets)), float(par.get("w", 0.35)), float(par["l"]), 1)
             elif model.startswith("sky130_fd_sc_hd__"):
                 insts[tok[0]] = ("kit", model, dict(zip(ports_of(KIT_SPICE, model), nets)), 0, 0, 0)
             elif model in drawn:
@@ -161,9 +165,11 @@ def make_devices(keys, folder):
     keys = sorted(keys)
     tcl = []
     for i, (model, w, l, nf, _) in enumerate(keys):
-        tcl += [f"load dev{i} -silent", "box 0 0 0 0",
-                f"magic::gencell sky130::{model} m{i} w {w} l {l} nf {nf} guard 1 viagt 100 botc 0",
-                f"gds write dev{i}.gds"]
+        if "__res_" in model:   # guard metal on the side that is on top once the bar is laid down
+            gen = f"magic::gencell sky130::{model} m{i} l {l} guard 1 viagr 100"
+        else:
+            gen = f"magic::gencell sky130::{model} m{i} w {w} l {l} nf {nf} guard 1 viagt 100 botc 0"
+        tcl += [f"load dev{i} -silent", "box 0 0 0 0", gen, f"gds write dev{i}.gds"]
     magic(folder, tcl)
     cells, rings = {}, []
     for i, key in enumerate(keys):
@@ -234,6 +240,24 @@ def mos_item(dev, ring):
         (rx0, _), (_, ry1) = ring.bounding_box()
         via1(cell, rx0 + 0.8, ry1 - 0.725)             # the n-well ring's tap, top left
         pins.append(("W", rx0 + 0.8, ry1 - 0.725))
+    return cell, pins
+
+
+def res_item(dev):
+    """A poly resistor laid down (turned a quarter): pins A, B at its ends, R on its guard ring."""
+    cell = gdstk.Cell(dev.name + "_w")
+    cell.add(gdstk.Reference(dev, rotation=math.pi / 2))
+    m1 = sorted((p.bounding_box() for p in dev.polygons if (p.layer, p.datatype) == L["m1"]),
+                key=lambda b: b[0][0])
+    ends, guard = m1[:2], m1[2]
+    pins = []
+    for name, ((x0, y0), (x1, y1)) in zip("AB", sorted(ends, key=lambda b: -b[0][1])):
+        x, y = -(y0 + y1) / 2, (x0 + x1) / 2         # (x, y) -> (-y, x)
+        via1(cell, x, y)
+        pins.append((name, x, y))
+    gx, gy = -guard[1][1] + 0.3, (guard[0][0] + guard[1][0]) / 2
+    via1(cell, gx, gy)
+    pins.append(("R", gx, gy))
     return cell, pins
 
 
@@ -309,6 +333,8 @@ class Drawn:
             kind, model, nets, w, l, nf = self.insts[devs[0]]
             return (model, w, l, len(devs), False)
         kind, model, nets, w, l, nf = self.insts[inst]
+        if kind == "res":
+            return (model, w, l, 1, False)
         pocket = model.startswith("sky130_fd_pr__nfet") and nets["B"] != "VSS" and not opt.get("dummy")
         whole = w / nf if opt.get("unit") else w          # one finger of the schematic, or all of it
         fingers = opt.get("nf", 1 if opt.get("unit") else nf)
@@ -319,7 +345,7 @@ class Drawn:
         (the layout's parallel fingers merge in LVS), {"dummy": NET} a dummy tied to NET, and
         {"nf": k} that device or unit drawn as k fingers of equal width."""
         rows = [[(i, o or {}) for i, o in row] for row in rows]
-        keys = {self.key(i, o) for row in rows for i, o in row if o.get("chain") or self.insts[i][0] == "mos"}
+        keys = {self.key(i, o) for row in rows for i, o in row if o.get("chain") or self.insts[i][0] in ("mos", "res")}
         keys -= set(DEVS)
         if keys:
             DEVS.update(make_devices(keys, self.folder / f"dev{len(DEVS)}"))
@@ -346,6 +372,12 @@ class Drawn:
                     elif opt.get("chain"):     # inner nodes stay on the diffusion, no landing
                         pins = [p for p in pins if p[0] not in {f"T{i}" for i in range(1, k[3])}]
                     nets = nets | {"W": "VDD"}
+                    layer = "m2"
+                elif kind == "res":
+                    k = self.key(inst, opt)
+                    if k not in made:
+                        made[k] = res_item(DEVS[k][0])
+                    cell, pins = made[k]
                     layer = "m2"
                 elif kind == "kit":
                     if model not in made:
@@ -444,8 +476,12 @@ class Drawn:
 
 def cph_comparator(folder, drawn):
     rows = [
-        [("XMN1", None), ("XMN2", None), ("XI1N", None), ("XI2N", None), ("XI3N", None)],
-        [("XMP1", None), ("XMP2", None), ("XI1P", None), ("XI2P", None), ("XI3P", None)],
+        [(i, None) for i in "XMN1A XMN2 XMN1B".split()],
+        [(i, None) for i in "XMN1CA XMN2C XMN1CB XN1".split()],
+        [(i, None) for i in "XNBI XNPC XB1 XB2 XB2S XSW XI1N".split()],
+        [(i, None) for i in "XMP2A XMP1 XMP2B XMPB XMPC1 XA1 XA2 XI1P".split()],
+        [(i, None) for i in "XMP2CA XMP1C XMP2CB XMPC2 XP1".split()],
+        [(i, None) for i in "XRS1 XRS2".split()],
     ]
     return Drawn("cph_comparator", folder, drawn).place(rows).route()
 

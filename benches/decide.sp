@@ -1,15 +1,17 @@
-* cph_comparator decision bench: +-1% of IL = 300 nA and IH = 600 nA, from far values, slower of four cases
+* cph_comparator decision bench: +-1% of IL = 300 nA and IH = 600 nA, from far values and either previous decision
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../cells/cph_comparator.spice
 .param vdd=1.8
+.func st(t0) {min(max((time-t0)/2n,0),1)}
 
 * One test fixture: a stepped bench current through an nfet diode, mirrored (cascoded nfet, like the
 * stage's sink) out of the comparator's IIN; the reference from a cascoded pfet mirror into IREF;
 * OUT loaded by a kit latch D input (latch transparent).
-* Input sequence (x Iref): 0.5 until 1 us, then 1.01; 2.0 from 2 us, then 0.99 from 3 us; 2 ns edges.
+* Input sequence (x Iref), 1 us a step, 2 ns edges: 0.5, 1.01 (flips to 1), 2.0, 0.99 (flips to 0),
+* 0.5, 0.99 (stays 0), 2.0, 1.01 (stays 1).
 .subckt fixture VDD VSS OUT IIN_I IREF_I iref=300n
-Bin VDD nd i = {iref} * (0.5 + 0.51*min(max((time-1u)/2n,0),1) + 0.99*min(max((time-2u)/2n,0),1) - 1.01*min(max((time-3u)/2n,0),1))
+Bin VDD nd i = {iref} * (0.5 + 0.51*st(1u) + 0.99*st(2u) - 1.01*st(3u) - 0.49*st(4u) + 0.49*st(5u) + 1.01*st(6u) - 0.99*st(7u))
 * low-voltage cascode mirrors: the input and output devices see the same VDS, so the copy is exact
 XB1 n1 nd VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XB7 nd vcn n1 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -37,30 +39,49 @@ XH vdd 0 outh ih_ir ih_rr fixture iref=600n
 
 .control
 set num_threads=1
-save v(outl) v(outh) v(vdd) vdd#branch v.xl.vmi#branch v.xl.vmr#branch v.xh.vmi#branch v.xh.vmr#branch v.xl.vcc#branch v.xh.vcc#branch
-tran 0.2n 4u
+save v(outl) v(outh) v(vdd) v.xl.vmi#branch v.xl.vmr#branch v.xh.vmi#branch v.xh.vmr#branch v.xl.vcc#branch v.xh.vcc#branch
+tran 0.2n 8u
 let vd = v(vdd)[0]
-let vh = vd/2
 let vlo = 0.1*vd
 let vhi = 0.9*vd
-* default = failing value; each meas overwrites it only when it succeeds
+* a decision is the output crossing into the far 10 % of the supply; the default is the failing value (1 s)
 let tlp = 1
 let tlm = 1
 let thp = 1
 let thm = 1
-meas tran tlp when v(outl)=$&vh rise=1 from=1.0u to=1.99u
-meas tran tlm when v(outl)=$&vh fall=1 from=3.0u to=3.99u
-meas tran thp when v(outh)=$&vh rise=1 from=1.0u to=1.99u
-meas tran thm when v(outh)=$&vh fall=1 from=3.0u to=3.99u
-* states before each step and at the end of each window must be the wrong / right ones
-meas tran lpre1 find v(outl) at=0.99u
-meas tran lend1 find v(outl) at=1.99u
-meas tran lpre3 find v(outl) at=2.99u
-meas tran lend3 find v(outl) at=3.99u
-meas tran hpre1 find v(outh) at=0.99u
-meas tran hend1 find v(outh) at=1.99u
-meas tran hpre3 find v(outh) at=2.99u
-meas tran hend3 find v(outh) at=3.99u
+meas tran tlp when v(outl)=$&vhi rise=1 from=1.0u to=1.99u
+meas tran tlm when v(outl)=$&vlo fall=1 from=3.0u to=3.99u
+meas tran thp when v(outh)=$&vhi rise=1 from=1.0u to=1.99u
+meas tran thm when v(outh)=$&vlo fall=1 from=3.0u to=3.99u
+* every window must end with the expected output; windows 2, 4 .. 7 (far steps, or +-1 % with no change of
+* decision) must also hold it 100 ns after their step (the +-1 % changes, windows 1 and 3, are timed above)
+let okl = 1
+let okh = 1
+let k = 0
+while k lt 8
+  let tk = k*1u
+  let want = 0
+  if (k eq 1) | (k eq 2) | (k eq 6) | (k eq 7)
+    let want = 1
+  end
+  let t1 = tk + 0.1u
+  let t2 = tk + 0.99u
+  if (k eq 0) | (k eq 1) | (k eq 3)
+    let t1 = t2
+  end
+  meas tran la find v(outl) at=$&t1
+  meas tran lb find v(outl) at=$&t2
+  meas tran ha find v(outh) at=$&t1
+  meas tran hb find v(outh) at=$&t2
+  if want eq 1
+    let okl = okl & (la gt vhi) & (lb gt vhi)
+    let okh = okh & (ha gt vhi) & (hb gt vhi)
+  else
+    let okl = okl & (la lt vlo) & (lb lt vlo)
+    let okh = okh & (ha lt vlo) & (hb lt vlo)
+  end
+  let k = k + 1
+end
 * actual port currents at the end of each decision window (ratio IIN/IREF - 1, in %)
 meas tran il1 find v.xl.vmi#branch at=1.98u
 meas tran rl1 find v.xl.vmr#branch at=1.98u
@@ -74,8 +95,6 @@ let dlp = (tlp - 1.001u)*1e9
 let dlm = (tlm - 3.001u)*1e9
 let dhp = (thp - 1.001u)*1e9
 let dhm = (thm - 3.001u)*1e9
-let okl = (lpre1 lt vlo) & (lend1 gt vhi) & (lpre3 gt vhi) & (lend3 lt vlo)
-let okh = (hpre1 lt vlo) & (hend1 gt vhi) & (hpre3 gt vhi) & (hend3 lt vlo)
 let worst = max(max(dlp, dlm), max(dhp, dhm))
 if (okl eq 0) | (okh eq 0)
   let worst = 1e3
@@ -87,6 +106,8 @@ let xl_pos_pct = (il1/rl1 - 1)*100
 let xl_neg_pct = (il3/rl3 - 1)*100
 let xh_pos_pct = (ih1/rh1 - 1)*100
 let xh_neg_pct = (ih3/rh3 - 1)*100
+echo "states_il_ok = $&okl"
+echo "states_ih_ok = $&okh"
 echo "delay_il_pos_ns = $&dlp"
 echo "delay_il_neg_ns = $&dlm"
 echo "delay_ih_pos_ns = $&dhp"

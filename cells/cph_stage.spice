@@ -12,8 +12,8 @@
 *         (IL, IH, the three Isq, the helper and cascode biases) is a copy of it, so the stage is
 *         ratiometric to the one reference.
 *   SMP, SMPB  sample phase and its complement (PH1/PH1B for odd stages, PH2/PH2B for even).
-*   D0, D1     latched digits [I >= IL], [I >= IH]: kit latches transparent while SMP is high,
-*              holding from its falling edge through the next phase.
+*   D0, D1     digits [I >= IL], [I >= IH] captured at the end of SMP by kit flip-flops clocked by SMPB:
+*              a digit steps once a conversion, just after SMP falls, and holds for a whole period.
 * Changed from the plan's port list: HLD and HLDB are not used (the copier steers IN with SMP and
 * its own delayed copies), so they are left out.
 * Unit device of every pfet mirror: pfet_01v8_lvt W/L 0.84/4 for 100 nA, i.e. 476 nA/sq, inversion
@@ -58,9 +58,11 @@ XMSH CH OUTC VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.5
 * --- decision ---------------------------------------------------------------------------------
 XCL VDD VSS CL RL OL cph_comparator
 XCH VDD VSS CH RH OH cph_comparator
-* Kit latches (transistor level), transparent while SMP is high.
-XLL OL SMP VSS VSS VDD VDD D0 sky130_fd_sc_hd__dlxtp_1
-XLH OHC SMP VSS VSS VDD VDD D1 sky130_fd_sc_hd__dlxtp_1
+* Digit capture: kit flip-flops (transistor level) clocked by SMPB, so D0, D1, D0B and D1B take the
+* comparators' decisions at the end of SMP and change only then (a latch pair on SMP alone races at
+* SMP's rising edge, where one latch opens as the other closes).
+XLL SMPB OL VSS VSS VDD VDD D0 sky130_fd_sc_hd__dfxtp_1
+XLH SMPB OHC VSS VSS VDD VDD D1 sky130_fd_sc_hd__dfxtp_1
 * Bubble correction: the IH latch takes OH AND OL, so the pair is always a thermometer code (00, 01,
 * 11) even when the two comparators decide at different speeds (a slow IL comparator behind a fast
 * IH one would otherwise latch 10, which no digit means). Minimum NAND (series nfets twice as wide)

@@ -55,11 +55,15 @@ def step_time(edges_t0, period, m):
     return edges_t0 + (2 * m - 1) * period / 2 + period / 4
 
 
-def run_one(folder, header, netlist, ph, period, minutes, after=AFTER_STEP):
-    """One channel run; returns its ngspice time in seconds. Raises RuntimeError when ngspice fails."""
+def run_one(folder, header, netlist, ph, period, minutes, after=AFTER_STEP, extra_save=()):
+    """One channel run; returns its ngspice time in seconds. Raises RuntimeError when ngspice fails.
+
+    extra_save: further vectors (ngspice names) written to wave.txt beside the digits.
+    """
     folder.mkdir(parents=True, exist_ok=True)
     t_step = step_time(channel.T0, period, BEFORE_STEP)
-    deck = channel.deck(header, netlist, ph, period, BEFORE_STEP + after, gate_step=(t_step, step_volts(ph)))
+    deck = channel.deck(header, netlist, ph, period, BEFORE_STEP + after, gate_step=(t_step, step_volts(ph)),
+                        extra_save=extra_save)
     (folder / "transfer.sp").write_text(deck)
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
     log = folder / "run.log"
@@ -123,6 +127,7 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=7)
     parser.add_argument("--minutes", type=float, default=10)
     parser.add_argument("--after", type=int, default=AFTER_STEP, help="samples converted after the step (out-of-range check)")
+    parser.add_argument("--save", nargs="*", default=[], help="further vectors to write to each run's wave.txt, e.g. v(xch.xp.xs1.cl)")
     args = parser.parse_args(argv)
     if args.signoff:
         folder = Path(os.environ["SIGNOFF_DIR"])
@@ -142,7 +147,8 @@ def main(argv=None):
     lock = open(lock_path, "w")
     fcntl.flock(lock, fcntl.LOCK_EX)
     with concurrent.futures.ThreadPoolExecutor(max_workers=min(args.jobs, len(phs))) as pool:
-        futures = {pool.submit(run_one, folder / f"ph{ph}", header, netlist, ph, args.period, args.minutes, args.after): ph for ph in phs}
+        futures = {pool.submit(run_one, folder / f"ph{ph}", header, netlist, ph, args.period, args.minutes, args.after,
+                               args.save): ph for ph in phs}
         for future in concurrent.futures.as_completed(futures):
             ph = futures[future]
             try:

@@ -149,8 +149,12 @@ to each run's wave.txt); final cells (flip-flop capture, PC replica fixed).
 At tt, pH 7, samples 5 and 6 differ from 0 to 4 only in stages 6 to 8 (digits 2,1,1,1 then
 2,1,1,0 then 2,0,2,0 for stages 5 to 8), the conversions that stages 5 to 8 make after the bench's
 pH step (6.75 us); an earlier run of the same cells with the latch-pair capture (runs/ch_tt) gave
-131, 132, 131, 131, 132, 132, 132 there. Not explained yet: the comparator nodes of stages 6 to 8
-were not saved.
+131, 132, 131, 131, 132, 132, 132 there. A rerun with stages 5 to 8's comparator nodes saved
+(runs/ch_tt7, same cells, same codes, 198 s) shows every one of their comparators parked on its
+side (G unchanged over the last 50 ns, OUT at a rail) at each capture edge of samples 4 to 6; the
+digits that change (stage 6 IL, stage 8 IL) follow a change of those stages' inputs, not a late
+decision: stage 5's IH node G drifts 1.43, 1.42, 1.35 V over samples 4 to 6. The residue reaching
+stages 6 to 8 moves after the pH step; why is open (the stages' inputs were not saved).
 
 Comparator input nodes around the capture edge (waveforms in the runs above, checked with a
 script reading wave.txt at every SMP of the stage):

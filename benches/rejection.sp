@@ -13,6 +13,7 @@
 .include ../cells/cph_squarer.spice
 .include ../cells/cph_comparator.spice
 .include ../cells/cph_clkgen.spice
+.include ../cells/cph_isq.spice
 .include ../cells/cph_stage.spice
 .include ../cells/cph_pipeline.spice
 .include ../cells/cph_channel.spice

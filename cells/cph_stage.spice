@@ -21,21 +21,14 @@
 * a lower gm/ID (better current matching than weak inversion) with |VGS| about 0.58 V tt, 0.70 V ss,
 * so every leg keeps more than 0.15 V of VSD(sat) margin into ports at 1.0 V or lower at 1.62 V.
 * Every leg repeats the unit as fingers (W = k x 0.84, nf = k): equal finger widths, so the
-* ratios 1 : 3 : 12 (Isq) and 3 : 6 (IL, IH) are set by finger count alone.
+* ratios 3 : 6 (IL, IH) are set by finger count alone (the Isq legs are cph_isq).
 .subckt cph_stage VDD VSS IN OUT IB SMP SMPB D0 D1
 * --- local bias --------------------------------------------------------------------------
 * MPD: 4 units (400 nA from IB), the diode every pfet leg copies.
 XMPD IB IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=3.36 L=4 nf=4 ad=0.4872 as=0.4872 pd=4.52 ps=4.52
-* Isq legs: 1 unit always on, 3 units switched by D0, 12 units switched by D1.
-XMQ0 IREF IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.84 L=4 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMQ1 Q1 IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2.52 L=4 nf=3 ad=0.3654 as=0.3654 pd=3.39 ps=3.39
-XMQ2 Q2 IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10.08 L=4 nf=12 ad=1.4616 as=1.4616 pd=13.56 ps=13.56
-* Steering pairs (pfet_01v8 W/L 0.42/0.15, minimum: about 0.1 V of drop at 1.2 uA with 1.8 V of
-* drive): a leg goes to the squarer's IREF when its digit is 1, to the dump (VSS) when it is 0.
-XSQ1A Q1 D0B IREF VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSQ1B Q1 D0 VSS VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSQ2A Q2 D1B IREF VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XSQ2B Q2 D1 VSS VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* Isq legs: cph_isq, pfet_01v8 units in strong inversion (one common-centroid array), fed by MNQ.
+XISQ VDD VSS IBQ IREF D0 D0B D1 D1B cph_isq
+XMNQ IBQ VBH VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * Comparator references: IL = 3 units, IH = 6 units, sourced into the comparators' IREF.
 XMRL RL IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2.52 L=4 nf=3 ad=0.3654 as=0.3654 pd=3.39 ps=3.39
 XMRH RH IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=5.04 L=4 nf=6 ad=0.7308 as=0.7308 pd=6.78 ps=6.78
@@ -79,8 +72,6 @@ XI1N D1B D1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.12
 * --- estimated wire loads (stage about 100 um across: 5 fF on long nets, 2 fF on local ones) ---
 Cw_IB IB VSS 5f
 Cw_IREF IREF VSS 5f
-Cw_Q1 Q1 VSS 2f
-Cw_Q2 Q2 VSS 2f
 Cw_RL RL VSS 2f
 Cw_RH RH VSS 2f
 Cw_VBH VBH VSS 5f

@@ -13,7 +13,7 @@ from . import stagerule
 
 ROOT = Path(__file__).resolve().parents[2]
 PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
-LEAVES = ["cph_bias", "cph_readout", "cph_copier", "cph_squarer", "cph_comparator", "cph_clkgen"]
+LEAVES = ["cph_bias", "cph_readout", "cph_copier", "cph_squarer", "cph_comparator", "cph_clkgen", "cph_isq"]
 LEVELS = ["cph_stage", "cph_pipeline", "cph_channel"]
 MODELS = ["cph_isfet", "cph_refet"]
 STD_CELLS = f"{PDK}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"

@@ -23,6 +23,85 @@ Runs that made the figures:
 - Sizing tables: `cadphlog.tables.build` (the `make tables` generator, run with two workers
   into `runs/signal/tables`), 2026-12-22 18:02 UTC.
 
+## Third pass (2026-12-23): Isq legs, stage bench, squarer topology
+
+All figures schematic. Runs (2026-12-22 23:20 .. 2026-12-23 01:10 UTC):
+- `signoff sim signoff/cadphlog.toml isq --corner tt --samples 30` (out build/signoff/cadphlog.sim.isq).
+- `signoff sim signoff/cadphlog.toml stage --corner tt` (out build/signoff/cadphlog.sim.stage), and
+  `--corner ss_cold --out build/signoff/st_ss`, `--corner ff_hot --out build/signoff/st_ff`.
+- Squarer topology sweeps: `runs/sq3/` (generator `gen.py`, the square bench copied with the corner's
+  `.lib` and `.temp`), and the split squarer in the stage bench, `runs/stage/v1/`.
+- Waveform look at ss_cold: `runs/stage/look/ss.sp` (the stage deck with the corner written in).
+
+### Isq legs (cells/cph_isq.spice, DR20)
+
+One unit is six pfet_01v8 W/L 2.4/18 in series (composite W/L 2.4/108, 259 um^2; the kit bins stop at
+L = 20): 100 nA is an inversion coefficient of about 30, gm/ID about 5 /V (measured 6.2 /V with four in
+series), |VGS| 1.36 V at ss_cold with four in series, so the diode's gate sits about 0.2 V above VSS at
+ss_cold and the legs keep 0.7 V of VSD into an IREF port at 0.85 V. Legs 1 + 3 + 12 units (16 x 259 =
+4,150 um^2) and a 4-unit diode fed 400 nA by MNQ (a VBH copy in the stage's local bias). Steering pairs
+as before.
+
+| row (new, signoff/cadphlog.toml) | figure, tt | limit |
+|---|---|---|
+| isq_ratio_lo (400/100, no mismatch) | 3.99983 | 3.98 .. 4.02 |
+| isq_ratio_hi (1600/400, no mismatch) | 3.99984 | 3.98 .. 4.02 |
+| isq_ratio_lo_sigma (30 samples, sigma/mean) | 0.166 % | 0.25 % |
+| isq_ratio_hi_sigma (30 samples, sigma/mean) | 0.111 % | 0.25 % |
+
+A first unit of four in series (173 um^2, 2,770 um^2 for the array, the plan's figure) gave
+sigma/mean 0.34 % on 400/100: the kit's mismatch on these long devices is about 1.4 times what
+sigma(VT) alone predicts; six in series meet it. The ratio rows were run at tt only.
+
+### Stage bench (benches/stage.sp, rows stage_settle and stage_power)
+
+cph_stage with its real copier, comparators, latches and Isq legs; PH1/PH2 with 1 ns edges through
+10 kohm; the next stage's cph_copier (sampling on PH2) as load; input from a cascoded nfet sink. The
+input alternates each period between a low and a high current: 80 nA <-> 1.3 uA steps Isq 16:1 down and
+up at every hold edge (digits 00 <-> 11), 400 nA <-> 1.3 uA steps it 4:1 (01 <-> 11). A 16:1 step at
+400 nA cannot arise with right digits, so that case of DR15 is run as 4:1. The residue is the load's
+OUTC current at the end of its hold; its settled value comes from runs with the input held at each
+level. Periods 2 and 3 are judged (0 and 1 start the run). 4.6 us a run, five runs, about 30 s.
+
+| corner | 80 nA after 16:1 down | 1.3 uA after 16:1 up | 400 nA after 4:1 down | settle_err_pct | power_uw |
+|---|---|---|---|---|---|
+| tt | -0.42 % | +0.002 % | +0.0002 % | 0.42 (missed) | 23.2 |
+| ss_cold | -0.47 % | -0.03 % | +0.004 % | 0.47 (missed) | - |
+| ff_hot | +0.12 % | -0.002 % | -0.001 % | 0.12 (met) | - |
+
+Digits printed every period are right (00, 11, 01, 11). At ss_cold the residue of 1.3 uA is 0.632 uA
+against 0.93 .. 0.97 uA at the other corners: the squarer's IIN port sits at 1.31 V (1.3 uA) and 1.47 V
+(80 nA) at ss_cold 1.62 V (runs/stage/look), so the copier's OUTS leg has 0.15 .. 0.3 V and loses its
+current (DR19, not met by the W/L 50/0.5 squarer). The residue held by the load is flat over its hold
+(65.30 .. 65.29 nA at ss_cold), so the miss is the squarer's output at the end of the stage's hold,
+not the load's droop.
+
+### Squarer: why the plan's loop cannot keep a single input and two drops
+
+In a stacked loop the input current must flow through M2 and then M1 (M2's source is M1's drain), while
+the loop needs M2's source at M1's gate; so M1 is a diode, or its gate is driven by a helper whose offset
+enters the loop and must be matched by an equal offset on the output side. A follower helper on M1
+(offset matched by a follower on M4's gate) puts B at three drops and, with F2, the IIN port at four
+(about 1.7 V at ss_cold). Offset-matched followers also need about 1,900 um^2 each (lvt) to keep the
+law. So a loop with every gate driven needs the input current in two branches. Tried here (runs/sq3):
+the IIN port feeds two matched pfet_01v8 common-gate devices (gates at VSS, W/L 2/4), each half into a
+helped device: M1 (gate A by an lvt follower from its drain), M2 stacked on A (gate B by a native
+nfet_03v3_nvt follower, whose offset is outside the loop); M3, M4 twice as wide (I1 I2 = IIN^2 (1 - e^2)/4,
+so the split's mismatch e is second order). IIN port 1.05 .. 1.18 V at tt (two drops met).
+
+| variant (runs/sq3) | square err_pct tt | ss_cold | stage |
+|---|---|---|---|
+| split, M1/M2 W/L 308/2.2, M3/M4 420/1.5 | 38.9 (a flat -37 %: VT differs between L = 2.2 and 1.5) | - | - |
+| split, all L = 1.5 (W 300 / 600), native MK on DB (v1) | 4.86 (+4.9 .. -2.4 %) | 4.11 | residue drifts 0.03 .. 2.4 uA (runs/stage/v1) |
+| v1 with an lvt MK on the IIN port (v2) | 6.29 | 4.95 | - |
+| v1 with an lvt F2 (M2's VDS +0.4 V) (v3) | 6.90 | - | - |
+| v1 at L = 3 (v4) | 3.56 | - | - |
+
+The law band is a slope against IOUT at fixed IREF (-6 % over 16:1 at IREF 100 nA, -3.3 % at 400 nA,
+flat at 1.6 uA) that neither the drain balance (v2, v3) nor L (v4) removes. With class-A helpers on
+nodes of 3 to 6 pF the split squarer does not settle in the stage at all. cells/cph_squarer.spice is
+left as it was (W/L 50/0.5: it settles in the channel); the split squarer stays in runs/ as an attempt.
+
 ## The squarer in cells/ now (integration, 2026-12-22)
 
 The loop devices of cells/cph_squarer.spice are now W/L 50/0.5 in two fingers (25 um^2 each) and

@@ -4,7 +4,8 @@
 * are measured by 0 V sources at the squarer's ports. The input is set from the measured IREF
 * (the bench mirror runs about 13 % high), so IOUT spans 100 nA .. 1.6 uA at every IREF. Prints
 * err_pct (IOUT 100 nA .. 1.6 uA, nine log-spaced points a IREF) and err_pct_ext (the same up to
-* 2.1 uA), in %, and each point's signed error on a "point" line (no '=' there).
+* 2.1 uA), in %, and each point's signed error on a "point" line (no '=' there); and the residue step
+* across each threshold, step_il_pct and step_ih_pct (DR17), the worst as step_pct.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/cph_copier.spice
 .include ../cells/cph_squarer.spice
@@ -74,6 +75,20 @@ let mr = 0
 let mo = 0
 let e = 0
 let es = 0
+let thr = vector(2)
+let thr[0] = 280e-9
+let thr[1] = 560e-9
+let stp = vector(2)
+let kt = 0
+let olo = 0
+let ohi = 0
+let rlo = 0
+let rhi = 0
+let ilo = 0
+let ihi = 0
+let step_il_pct = 0
+let step_ih_pct = 0
+let step_pct = 0
 let kr = 0
 while kr < 3
   let ir = refs[kr]
@@ -119,8 +134,38 @@ while kr < 3
   end
   let kr = kr + 1
 end
+* residue step across each threshold (IL 280 nA between Isq 100 and 400 nA, IH 560 nA between 400 nA and
+* 1.6 uA): IOUT at the lower and the higher Isq for the same IIN, times the measured IREF ratio, against 1
+while kt < 2
+  let ir = refs[kt]
+  alter IRB dc = $&ir
+  let ii = thr[kt]/gain
+  alter IIN dc = $&ii
+  op
+  let olo = i(VMO)
+  let rlo = i(VMR)
+  let ilo = i(VMI)
+  let ir = refs[kt + 1]
+  alter IRB dc = $&ir
+  op
+  let ohi = i(VMO)
+  let rhi = i(VMR)
+  let ihi = i(VMI)
+  if (olo <= 0) | (ohi <= 0) | (abs(ihi/ilo - 1) > 0.005)
+    let bad = bad + 1
+  end
+  let stp[kt] = ((olo/ohi)/(rhi/rlo)*(ihi*ihi)/(ilo*ilo) - 1)*100
+  let kt = kt + 1
+end
+let step_il_pct = stp[0]
+let step_ih_pct = stp[1]
+let step_pct = abs(stp[0])
+if abs(stp[1]) > step_pct
+  let step_pct = abs(stp[1])
+end
 if bad > 0
   let worst = 999
+  let step_pct = 999
 end
 if bad + badx > 0
   let worstx = 999
@@ -128,6 +173,9 @@ end
 echo "invalid_points = $&bad"
 echo "invalid_points_ext = $&badx"
 echo "err_pct_ext = $&worstx"
+echo "step_il_pct = $&step_il_pct"
+echo "step_ih_pct = $&step_ih_pct"
+echo "step_pct = $&step_pct"
 echo "err_pct = $&worst"
 .endc
 .end

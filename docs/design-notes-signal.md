@@ -63,18 +63,92 @@ up at every hold edge (digits 00 <-> 11), 400 nA <-> 1.3 uA steps it 4:1 (01 <->
 OUTC current at the end of its hold; its settled value comes from runs with the input held at each
 level. Periods 2 and 3 are judged (0 and 1 start the run). 4.6 us a run, five runs, about 30 s.
 
+With the squarer of the second pass (W/L 50/0.5, lvt helpers; `signoff sim ... stage --corner C`,
+out build/signoff/cadphlog.sim.stage, st_ss, st_ff):
+
 | corner | 80 nA after 16:1 down | 1.3 uA after 16:1 up | 400 nA after 4:1 down | settle_err_pct | power_uw |
 |---|---|---|---|---|---|
 | tt | -0.42 % | +0.002 % | +0.0002 % | 0.42 (missed) | 23.2 |
-| ss_cold | -0.47 % | -0.03 % | +0.004 % | 0.47 (missed) | - |
-| ff_hot | +0.12 % | -0.002 % | -0.001 % | 0.12 (met) | - |
+| ss_cold | -0.47 % | -0.03 % | +0.004 % | 0.47 (missed) | 21.2 |
+| ff_hot | +0.12 % | -0.002 % | -0.001 % | 0.12 | 26.3 |
 
-Digits printed every period are right (00, 11, 01, 11). At ss_cold the residue of 1.3 uA is 0.632 uA
-against 0.93 .. 0.97 uA at the other corners: the squarer's IIN port sits at 1.31 V (1.3 uA) and 1.47 V
-(80 nA) at ss_cold 1.62 V (runs/stage/look), so the copier's OUTS leg has 0.15 .. 0.3 V and loses its
-current (DR19, not met by the W/L 50/0.5 squarer). The residue held by the load is flat over its hold
-(65.30 .. 65.29 nA at ss_cold), so the miss is the squarer's output at the end of the stage's hold,
-not the load's droop.
+At ss_cold that squarer's IIN port sat at 1.31 V (1.3 uA) and 1.47 V (80 nA) at 1.62 V
+(runs/stage/look), so the copier's OUTS leg had 0.15 .. 0.3 V and lost current: the residue of 1.3 uA
+was 0.62 uA against 0.92 .. 0.97 uA at the other corners (DR19).
+
+With the squarer now in cells/ (native helpers, regulated output cascode, below; out
+build/signoff/st2_tt, st2_ss, st2_ff):
+
+| corner | settle_err_pct | power_uw | residue of 1.3 uA |
+|---|---|---|---|
+| tt | 0.095 (met) | 23.5 (met, limit 33) | 0.96 uA |
+| ss_cold | 0.028 (met) | 21.2 | 0.92 uA |
+| ff_hot | 0.230 (met) | 26.3 | |
+
+Digits printed every period are right (00, 11, 01, 11) at the three corners.
+
+### Squarer in cells/ (third pass): native helpers and a regulated output cascode
+
+The loop stays W/L 50/0.5 (X, the input diode, has no helper; W L = 100 um^2 per device already
+breaks the stage: 19 % and 83 % settling error for W/L 100/1 and 200/1, runs/sq4/w100l1, w200l1).
+Changes:
+- F2 and F3 are native nfet_03v3_nvt followers W/L 1/0.9 (VGS at 1 uA: +0.08 / +0.13 / +0.02 V at
+  tt / ss_cold / ff_hot with the source near 0.45 V, +0.15 / +0.20 / +0.09 V near 0.9 V;
+  runs/char/natw). The IIN port is B + VGS(F2), two drops (DR19), so the copier keeps its current at
+  ss_cold; M3's drain is C + VGS(F3). A wider native (W/L 10/0.6, VGS down to -0.2 V at ff_hot) put M2
+  and M3 out of saturation at ff_hot (runs/sq4/r2: 15.9 %).
+- The output cascode MK is regulated: NR (native, gate D4, source B, 200 nA from a pfet pair) holds D4
+  at B + VGS(NR) whatever IOUT; the Y node has a 4/4 pfet MOS capacitor (about 0.13 pF).
+
+| variant (runs/sq4, standalone decks) | square tt | ss_cold | ff_hot | stage tt | stage ss_cold |
+|---|---|---|---|---|---|
+| second pass (base) | 5.13 | 999 (11.3) | 4.52 | 0.77 | 0.71 |
+| F2, MK native 10/0.6 (n1) | 15.0 | 12.4 | 22.0 | 0.23 | 0.23 |
+| F2, F3, MK native 10/0.6 (n2) | 7.54 | 11.8 | 11.9 | 0.38 | 0.38 |
+| n2 + regulated cascode (r1) | 5.89 | 11.7 | 8.54 | 0.23 | 0.07 |
+| r1 with F2, F3 native 1/0.9 (r3, r5 = cell) | 5.55 | 11.6 | 6.79 | 0.23 | 0.06 |
+| r5 with loop W/L 100/0.5 (w100) | 4.53 | 9.53 | 7.45 | 0.24 | 0.12 |
+
+Signoff runs of the cell: row square 4.56 % at tt (`signoff sim signoff/cadphlog.toml square
+--corner tt`, out build/signoff/sq2_tt), square_mismatch 30 of 30 outside (3.50 .. 11.78 %).
+The law's band is a slope against IOUT at low IREF (at tt, IREF 100 nA: +3.1 % at 100 nA to -5.6 % at
+1.6 uA) and, at ss_cold, a fall at full scale: the next copier's IN sits at VDD - VSG(storage),
+about 0.76 V at 1.6 uA, below D4 (about B, near 1 V at ss_cold), so MK has no VDS there.
+
+Headroom (`runs/sq3/opv_ss.sp`, .op, ss_cold 1.62 V, IREF 1.6 uA, IOUT port held at 0.8 V): the IIN
+port sits at 1.13 V at 100 nA and 1.37 V at 1.6 uA (B = 0.87 / 1.07 V; the native F2 has 0.26 .. 0.30 V of
+VGS there, its body on VSS and its source near 1 V). So DR19 (at most VDD - 0.45 = 1.17 V) is still
+missed by 0.2 V at full scale, down from about 1.47 V; the stage's residue of 1.3 uA is nevertheless
+right at ss_cold (0.92 uA against 0.96 uA at tt). At that point Y sits at VDD and D4 at the IOUT port
+(0.80 V): the regulated cascode has no headroom at ss_cold full scale, as MK had none before.
+
+Residue step across each threshold (DR17, new figures of the square bench; squarer alone, the bench's
+IREF ratio measured): step_il_pct -2.20 / -5.98 / -2.59 % and step_ih_pct +2.50 / -1.01 / +1.45 % at
+tt / ss_cold / ff_hot (`signoff sim signoff/cadphlog.toml square --corner C --samples 0`, out
+build/signoff/sq3_tt, sq3_ss, sq3_ff); 30 samples at tt: step_pct 2.31 .. 3.67 %. Project row
+square_step (max 1.5 %) missed at every corner. The Isq legs add 0.17 % / 0.11 % sigma (rows isq_*).
+
+Crossings (once, outside CI; schematic): square at ff_hot with vdd 1.62 V: err_pct 5.15 %, step 2.98 %;
+at ss_cold with 70 C: 4.62 %, step 2.44 %; stage at ff_hot 1.62 V: settle 0.48 % (missed), 20.8 uW;
+at ss_cold 70 C: 0.30 % (missed by 0.001). Both misses are the 80 nA residue after the 16:1 down step.
+The squarer's output into the sampling load is flat within 0.1 % over the last 200 ns of the stage's
+hold there (`runs/stage/look2/ff162.sp`); the difference comes from the load copier, whose held OUTC
+current still drifts during its hold at hot corners (+0.5 % over 0.3 us at 71 nA at ff_hot 1.62 V,
++5 % at ff_hot 1.98 V) and keeps a memory of its previous (1 uA) sample. No resistor of the kit is in
+cph_squarer, cph_isq or the stage bench (the bias is a bench source), so the passive crossing does not
+bear on these benches.
+
+Whole channel with the new cells (`PYTHONPATH=python python3 -m cadphlog.transfer --corner tt --jobs 2
+--out runs/transfer_tt`, schematic): codes 50, 77, 105, 133, 160, 186, 212 for pH 4 .. 10, err_lsb 2,
+power 201.8 uW, step_err_lsb 14 (the readout's step). At ss_cold (`--corner ss_cold`, runs/transfer_ss):
+codes 36, -, 94, 128, 156, 187, 214 (pH 5 refused: stage 8's D0 moved inside its stable window, the
+pending latch_hold item), about 3 LSB at pH 7 from the two-point line (6.5 LSB before).
+
+Intrinsic law of the loop with ideal drive and equal VDS (runs/law, tt): the error is a parabola in
+ln(IIN/IREF), 0 on the diagonal and, at IIN/IREF = 4 or 1/4: -4.4 % (W/L 50 and 100, L = 1.5), -2.8 %
+(W/L 200 and 400), -2.0 % (W/L 500 and 1000, L = 1), -4.1 % at L = 4 (W/L 75 and 150). The slope factor
+changes with the current density; only a large W/L (about 500 or more) brings the curvature to about
++-1 % once centred.
 
 ### Squarer: why the plan's loop cannot keep a single input and two drops
 
@@ -99,8 +173,19 @@ so the split's mismatch e is second order). IIN port 1.05 .. 1.18 V at tt (two d
 
 The law band is a slope against IOUT at fixed IREF (-6 % over 16:1 at IREF 100 nA, -3.3 % at 400 nA,
 flat at 1.6 uA) that neither the drain balance (v2, v3) nor L (v4) removes. With class-A helpers on
-nodes of 3 to 6 pF the split squarer does not settle in the stage at all. cells/cph_squarer.spice is
-left as it was (W/L 50/0.5: it settles in the channel); the split squarer stays in runs/ as an attempt.
+nodes of 3 to 6 pF the split squarer does not settle in the stage at all: an IREF step makes C
+overshoot, R falls to 0 V, F3 cuts off and the R-C loop relaxes for microseconds (runs/dyn, tt). A
+follower helper settles with about 2 C / gm of its own current: 3.5 pF needs about 4 uA a helper for
+70 ns, so each large node needs a helper with gain (flipped-voltage or class-AB), not a follower. The
+split squarer stays in runs/ as an attempt.
+
+### Copier (DR7), one attempt this pass
+
+Baseline with the new squarer on OUTS (`benches/copier.sp` standalone with the corner written in,
+runs/cop): diff_pct +0.54 / -0.64 / -0.92 % at tt / ss_cold / ff_hot (budget 0.3 %); at ff_hot the
+tracking ratio alone moves 0.978 -> 1.018 from 100 nA to 1.6 uA (the legs' drain voltage through the
+L = 0.5 cascodes). Attempt: S1 and its dummy at L = 0.5 (less leakage in hold): +2.73 / +1.43 / +2.48 %,
+worse (the half-size dummy no longer takes S1's charge); dropped. cells/cph_copier.spice unchanged.
 
 ## The squarer in cells/ now (integration, 2026-12-22)
 

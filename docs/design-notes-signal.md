@@ -185,7 +185,10 @@ Baseline with the new squarer on OUTS (`benches/copier.sp` standalone with the c
 runs/cop): diff_pct +0.54 / -0.64 / -0.92 % at tt / ss_cold / ff_hot (budget 0.3 %); at ff_hot the
 tracking ratio alone moves 0.978 -> 1.018 from 100 nA to 1.6 uA (the legs' drain voltage through the
 L = 0.5 cascodes). Attempt: S1 and its dummy at L = 0.5 (less leakage in hold): +2.73 / +1.43 / +2.48 %,
-worse (the half-size dummy no longer takes S1's charge); dropped. cells/cph_copier.spice unchanged.
+worse (the half-size dummy no longer takes S1's charge); dropped. Second attempt: a 2/2 nfet MOS
+capacitor on G (about 35 fF, halves the hold drift rate): +2.79 / +0.10 / +3.39 %, worse at tt and
+ff_hot, and the held current at ff_hot 1.62 V still drifts +0.4 % over 0.3 us (runs/cop/cg_*,
+runs/stage/look2/ff162_cg); dropped. cells/cph_copier.spice unchanged.
 
 ## The squarer in cells/ now (integration, 2026-12-22)
 

@@ -6,8 +6,8 @@ XM1 X X VSS VSS sky130_fd_pr__nfet_01v8 W=50 L=0.5 nf=2 ad=7.25 as=14.5 pd=51.2 
 XM2 IIN B X X sky130_fd_pr__nfet_01v8 W=50 L=0.5 nf=2 ad=7.25 as=14.5 pd=51.2 ps=102.3
 XM3 IREF C VSS VSS sky130_fd_pr__nfet_01v8 W=50 L=0.5 nf=2 ad=7.25 as=14.5 pd=51.2 ps=102.3
 XM4 D4 B C C sky130_fd_pr__nfet_01v8 W=50 L=0.5 nf=2 ad=7.25 as=14.5 pd=51.2 ps=102.3
-* helpers: native followers, |VGS| under 0.15 V, so the IIN port sits about at B (two drops, DR19)
-* and M3's drain about at C; W/L 1/0.9 keeps VGS above -0.1 V at ff_hot so M2 and M3 stay saturated
+* helpers: native followers, VGS 0 .. 0.3 V (body on VSS), so the IIN port is B plus that (two drops)
+* and M3's drain is near C; W/L 1/0.9 keeps VGS above 0 V at ff_hot so M2 and M3 stay saturated
 XF2 VDD IIN B VSS sky130_fd_pr__nfet_03v3_nvt W=1 L=0.9 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XF3 VDD IREF C VSS sky130_fd_pr__nfet_03v3_nvt W=1 L=0.9 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * helper sinks: 3 and 6 VBH units (1.2 and 2.4 uA); MB3 carries IOUT (to 2.1 uA) and keeps F3 on

@@ -94,8 +94,8 @@ breaks the stage: 19 % and 83 % settling error for W/L 100/1 and 200/1, runs/sq4
 Changes:
 - F2 and F3 are native nfet_03v3_nvt followers W/L 1/0.9 (VGS at 1 uA: +0.08 / +0.13 / +0.02 V at
   tt / ss_cold / ff_hot with the source near 0.45 V, +0.15 / +0.20 / +0.09 V near 0.9 V;
-  runs/char/natw). The IIN port is B + VGS(F2), two drops (DR19), so the copier keeps its current at
-  ss_cold; M3's drain is C + VGS(F3). A wider native (W/L 10/0.6, VGS down to -0.2 V at ff_hot) put M2
+  runs/char/natw). The IIN port is B + VGS(F2), two drops, so the copier keeps its current at ss_cold
+  (1.37 V at full scale: DR19 still missed, below); M3's drain is C + VGS(F3). A wider native (W/L 10/0.6, VGS down to -0.2 V at ff_hot) put M2
   and M3 out of saturation at ff_hot (runs/sq4/r2: 15.9 %).
 - The output cascode MK is regulated: NR (native, gate D4, source B, 200 nA from a pfet pair) holds D4
   at B + VGS(NR) whatever IOUT; the Y node has a 4/4 pfet MOS capacitor (about 0.13 pF).

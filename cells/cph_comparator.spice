@@ -41,14 +41,4 @@ XSW Z OUT NS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 
 * output inverter (pfet twice the nfet) into one kit latch D input
 XI1N OUT Z VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XI1P OUT Z VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* estimated wire loads
-Cw_PD PD VSS 2f
-Cw_PC PC VSS 2f
-Cw_NBI NBI VSS 2f
-Cw_S S VSS 1f
-Cw_G G VSS 2f
-Cw_Z Z VSS 2f
-Cw_IIN IIN VSS 5f
-Cw_IREF IREF VSS 5f
-Cw_OUT OUT VSS 5f
 .ends cph_comparator

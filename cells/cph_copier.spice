@@ -63,23 +63,4 @@ XN2P1 n2 SMPB VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.
 XN2P2 G2 A n2 VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XN2N1 G2 SMPB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XN2N2 G2 A VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Cw_G G VSS 2f $ estimated wire load
-Cw_P P VSS 2f $ estimated wire load
-Cw_N N VSS 2f $ estimated wire load
-Cw_ND ND VSS 2f $ estimated wire load
-Cw_R R VSS 2f $ estimated wire load
-Cw_PS PS VSS 2f $ estimated wire load
-Cw_PC PC VSS 2f $ estimated wire load
-Cw_A A VSS 2f $ estimated wire load
-Cw_SD SD VSS 2f $ estimated wire load
-Cw_G3 G3 VSS 2f $ estimated wire load
-Cw_G2 G2 VSS 2f $ estimated wire load
-Cw_n3 n3 VSS 1f $ estimated wire load
-Cw_n2 n2 VSS 1f $ estimated wire load
-Cw_IN IN VSS 5f $ estimated wire load
-Cw_OUTS OUTS VSS 5f $ estimated wire load
-Cw_OUTC OUTC VSS 5f $ estimated wire load
-Cw_SMP SMP VSS 5f $ estimated wire load
-Cw_SMPB SMPB VSS 5f $ estimated wire load
-Cw_VCP VCP VSS 5f $ estimated wire load
 .ends cph_copier

@@ -38,8 +38,4 @@ XSQ1A Q1 D0B IREF VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.
 XSQ1B Q1 D0 VSS VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSQ2A Q2 D1B IREF VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XSQ2B Q2 D1 VSS VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Cw_IBQ IBQ VSS 20f $ estimated wire load: gate line across the array
-Cw_Q1 Q1 VSS 5f $ estimated wire load
-Cw_Q2 Q2 VSS 10f $ estimated wire load
-Cw_IREF IREF VSS 5f $ estimated wire load
 .ends cph_isq

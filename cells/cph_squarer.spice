@@ -22,16 +22,4 @@ XPD PB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 nf=1 ad=0.1218 as=0.121
 XPY Y PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * compensation of Y: pfet MOS capacitor, about 0.13 pF
 XCY VDD Y VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Cwell_X X VSS 10f $ M2 p-well to deep n-well, estimate
-Cwell_C C VSS 10f $ M4 p-well to deep n-well, estimate
-Cw_X X VSS 3f $ estimated wire load
-Cw_B B VSS 5f $ estimated wire load
-Cw_C C VSS 5f $ estimated wire load
-Cw_D4 D4 VSS 3f $ estimated wire load
-Cw_Y Y VSS 2f $ estimated wire load
-Cw_PB PB VSS 2f $ estimated wire load
-Cw_IIN IIN VSS 5f $ estimated wire load
-Cw_IREF IREF VSS 5f $ estimated wire load
-Cw_IOUT IOUT VSS 5f $ estimated wire load
-Cw_VBH VBH VSS 5f $ estimated wire load
 .ends cph_squarer

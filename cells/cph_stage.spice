@@ -71,22 +71,4 @@ XI0P D0B D0 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.12
 XI0N D0B D0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XI1P D1B D1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XI1N D1B D1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* --- estimated wire loads (stage about 100 um across: 5 fF on long nets, 2 fF on local ones) ---
-Cw_IB IB VSS 5f
-Cw_IREF IREF VSS 5f
-Cw_RL RL VSS 2f
-Cw_RH RH VSS 2f
-Cw_VBH VBH VSS 5f
-Cw_VCP VCP VSS 5f
-Cw_CL CL VSS 2f
-Cw_CH CH VSS 2f
-Cw_OL OL VSS 2f
-Cw_OH OH VSS 2f
-Cw_NH NH VSS 1f
-Cw_NA NA VSS 1f
-Cw_OHC OHC VSS 2f
-Cw_D0 D0 VSS 5f
-Cw_D1 D1 VSS 5f
-Cw_D0B D0B VSS 2f
-Cw_D1B D1B VSS 2f
 .ends cph_stage

@@ -22,8 +22,8 @@ L = {"nwell": (64, 20), "dnwell": (64, 18), "tap": (65, 44), "psdm": (94, 20), "
      "li": (67, 20), "mcon": (67, 44), "m1": (68, 20), "via1": (68, 44), "m2": (69, 20),
      "via2": (69, 44), "m3": (70, 20), "via3": (70, 44), "m4": (71, 20),
      "m4pin": (71, 16), "m4lbl": (71, 5)}
-TRACK = 0.7      # met3 track pitch (0.34 wide, 0.3 apart after via2 enclosure)
-TRUNK = 0.8      # met4 trunk pitch
+TRACK = 1.0      # met3 track pitch: 0.34 wide, 0.66 apart (less coupling than the 0.3 um rule)
+TRUNK = 1.2      # met4 trunk pitch
 GAP = 0.4        # between devices' guard rings in a row
 
 
@@ -265,6 +265,7 @@ KIT_GDS = PDK / "libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
 KIT_PINS = {   # where a landing fits on each pin's li without crossing the cell's own met1
     "sky130_fd_sc_hd__dlxtp_1": {"GATE": (0.21, 1.075), "D": (1.625, 1.04), "Q": (5.29, 0.58)},
     "sky130_fd_sc_hd__dlxtn_1": {"GATE_N": (0.21, 1.075), "D": (1.60, 1.04), "Q": (5.305, 0.58)},
+    "sky130_fd_sc_hd__dfxtp_1": {"CLK": (0.265, 1.06), "D": (1.51, 0.9), "Q": (7.06, 0.56)},
 }
 _kit, KIT_W = {}, {}
 
@@ -318,11 +319,19 @@ class Drawn:
     Each row's pins rise on stubs (met2; met4 from a drawn cell's port) to met3 tracks in the
     channel above the row, one track a net; a net on several rows, or a port, has a met4 trunk."""
 
-    def __init__(self, name, folder, drawn):
+    def order(self, net):
+        """Tracks and trunks in the order analog nets, VSS, quiet nets, VDD, logic nets: the supplies
+        shield a storage node from every other net, and the analog nets from clocks and digits."""
+        group = 4 if net in self.logic else 2 if net in self.quiet else {"VSS": 1, "VDD": 3}.get(net, 0)
+        return (group, net)
+
+    def __init__(self, name, folder, drawn, logic=(), quiet=()):
         self.name = name
         self.ports, self.insts = subckt(name, set(CELLS))
         self.folder = folder
         self.drawn = drawn          # {cell name: (gdstk cell, pins)} of drawn cells already made
+        self.logic = set(logic)     # nets that swing rail to rail
+        self.quiet = set(quiet)     # storage nodes: a stray fF on them is an error of a few %
         self.cell = gdstk.Cell(name)
         self.pins = []              # (net, row, x, y, layer)
         self.rows = []              # (y bottom, y top, x right)
@@ -411,7 +420,10 @@ class Drawn:
                     self.cell.add(gdstk.rectangle((min(v[0] for v in b), min(v[1] for v in b)),
                                                   (max(v[2] for v in b), max(v[3] for v in b)),
                                                   layer=lay[0], datatype=lay[1]))
-            nets = sorted({p[0] for p in self.pins if p[1] == r})
+            nets = {p[0] for p in self.pins if p[1] == r}
+            if nets & self.quiet:     # supply tracks on both sides of a storage node's track
+                nets |= {"VSS", "VDD"}
+            nets = sorted(nets, key=self.order)
             channel = 0.6 + len(nets) * TRACK + (5.0 if gap > GAP else 0.4)
             self.rows.append((y, y + hi - lo, x, nets))
             y += hi - lo + channel
@@ -422,7 +434,7 @@ class Drawn:
         rows_of = {}
         for net, row, *_ in self.pins:
             rows_of.setdefault(net, set()).add(row)
-        trunks = sorted(n for n, rs in rows_of.items() if len(rs) > 1 or n in self.ports)
+        trunks = sorted((n for n, rs in rows_of.items() if len(rs) > 1 or n in self.ports), key=self.order)
         right = max(r[2] for r in self.rows)
         trunk_x = {n: right + 1.0 + i * TRUNK for i, n in enumerate(trunks)}
         track_y = {}
@@ -431,7 +443,7 @@ class Drawn:
                 yt = y1 + 0.6 + t * TRACK + 0.17
                 track_y[(net, r)] = yt
                 stubs = sorted((x, lay) for n, rr, x, _, lay in self.pins if rr == r and n == net)
-                xs = [x for x, _ in stubs]
+                xs = [x for x, _ in stubs] or [0.0]     # a shield track runs the row's length
                 x1 = trunk_x.get(net, xs[-1])
                 rect(c, "m3", xs[0] - 0.2, yt - 0.17, x1 + 0.2, yt + 0.17)
                 last = None
@@ -451,16 +463,15 @@ class Drawn:
         for net, row, x, y, lay in self.pins:
             w = 0.07 if lay == "m2" else 0.17
             rect(c, lay, x - w, y, x + w, track_y[(net, row)])
-        top = max(track_y.values()) + 0.5
         pins = []
-        for net, x in trunk_x.items():
+        for net, x in trunk_x.items():   # a port is labelled at its trunk's upper end
             ys = [y for (n, r), y in track_y.items() if n == net]
-            y1 = top + 0.5 if net in self.ports else max(ys) + 0.2
+            y1 = max(ys) + (0.7 if net in self.ports else 0.2)
             rect(c, "m4", x - 0.17, min(ys) - 0.2, x + 0.17, y1)
             if net in self.ports:
-                rect(c, "m4pin", x - 0.17, top, x + 0.17, top + 0.5)
-                c.add(gdstk.Label(net, (x, top + 0.25), layer=L["m4lbl"][0], texttype=L["m4lbl"][1]))
-                pins.append((net, x, top + 0.5))
+                rect(c, "m4pin", x - 0.17, y1 - 0.5, x + 0.17, y1)
+                c.add(gdstk.Label(net, (x, y1 - 0.25), layer=L["m4lbl"][0], texttype=L["m4lbl"][1]))
+                pins.append((net, x, y1))
         self.port_pins = pins
         return self
 
@@ -475,15 +486,15 @@ class Drawn:
 # ---- the cells ------------------------------------------------------------------------------------
 
 def cph_comparator(folder, drawn):
-    rows = [
+    rows = [   # matched units in common centroid (A B A), their cascodes above them in the same order
         [(i, None) for i in "XMN1A XMN2 XMN1B".split()],
         [(i, None) for i in "XMN1CA XMN2C XMN1CB XN1".split()],
         [(i, None) for i in "XNBI XNPC XB1 XB2 XB2S XSW XI1N".split()],
-        [(i, None) for i in "XMP2A XMP1 XMP2B XMPB XMPC1 XA1 XA2 XI1P".split()],
+        [(i, None) for i in "XMPB XMP2A XMP1 XMP2B XMPC1 XA1 XA2 XI1P".split()],
         [(i, None) for i in "XMP2CA XMP1C XMP2CB XMPC2 XP1".split()],
         [(i, None) for i in "XRS1 XRS2".split()],
     ]
-    return Drawn("cph_comparator", folder, drawn).place(rows).route()
+    return Drawn("cph_comparator", folder, drawn, logic={"OUT", "Z"}).place(rows).route()
 
 
 def cph_squarer(folder, drawn):
@@ -507,35 +518,40 @@ def cph_copier(folder, drawn):
         [("XS4", None), ("XI1N", None), ("XI2N", None), ("XN3N1", None), ("XN3N2", None), ("XN2N1", None),
          ("XN2N2", None)],
     ]
-    return Drawn("cph_copier", folder, drawn).place(rows).route()
+    logic = {"SMP", "SMPB", "A", "SD", "G3", "G2", "n3", "n2"}
+    return Drawn("cph_copier", folder, drawn, logic=logic, quiet={"G"}).place(rows).route()
 
 
 def cph_stage(folder, drawn):
-    rows = [
-        [(i, None) for i in "XMNB XMNC XMSD XMSL XMSH XA1N XA2N XA3N XI0N XI1N".split()],
-        [(i, None) for i in "XMPD XMQ0 XMQ1 XMQ2 XMRL XMRH XMVB XMPC".split()],
-        [(i, None) for i in "XSQ1A XSQ1B XSQ2A XSQ2B XA1P XA2P XA3P XI0P XI1P".split()],
+    rows = [   # each block beside the blocks it talks to, so that analog trunks stay short
+        [(i, None) for i in "XMPD XMRL XMRH XMVB XMPC".split()],
+        [(i, None) for i in "XMNB XMNC XMNQ".split()],
+        [("XCL", None)],
+        [("XCH", None)],
+        [(i, None) for i in "XMSL XMSD XMSH".split()],
+        [("XCP", None), ("XSQ", None)],
+        [("XISQ", None)],
+        [(i, None) for i in "XA1N XA2N XA3N XI0N XI1N".split()],
+        [(i, None) for i in "XA1P XA2P XA3P XI0P XI1P".split()],
         [("XLL", None), ("XLH", None)],
-        [("XCP", None), ("XSQ", None), ("XCL", None), ("XCH", None)],
     ]
-    return Drawn("cph_stage", folder, drawn).place(rows).route()
+    logic = {"SMP", "SMPB", "D0", "D1", "D0B", "D1B", "OL", "OH", "OHC", "NH", "NA"}
+    return Drawn("cph_stage", folder, drawn, logic=logic).place(rows).route()
 
 
 def cph_isq(folder, drawn):
-    # 2 x 11 units, each mirrored through the array's centre onto a unit of its own leg (D: diode,
-    # A: 1, B: 3, C: 12), except the centre pair A | B; dummies at the two far corners.
+    # one column of 22 units, each mirrored through the centre onto a unit of its own leg (D: the
+    # diode, A: 1, B: 3, C: 12), the centre pair A | B aside; a dummy at each end
     C, D, B = ["XC%d" % i for i in range(12)], ["XD%d" % i for i in range(4)], ["XB%d" % i for i in range(3)]
     pairs = [("dummy", "dummy"), (C[0], C[1]), (C[2], C[3]), (D[0], D[1]), (C[4], C[5]), (B[0], B[1]),
              (D[2], D[3]), (C[6], C[7]), (C[8], C[9]), (C[10], C[11])]
-    grid = [[None, None] for _ in range(11)]
-    slots = [(0, 0), (0, 1), (1, 0), (1, 1), (2, 0), (2, 1), (3, 0), (3, 1), (4, 0), (4, 1)]
-    for (r, c), (a, b) in zip(slots, pairs):
-        grid[r][c], grid[10 - r][1 - c] = a, b
-    grid[5] = ["XA0", B[2]]
-    rows = [[("XC0", {"chain": 1, "dummy": "VDD"}) if u == "dummy" else (u, {"chain": 1}) for u in row]
-            for row in grid]
+    column = [None] * 22
+    for i, (a, b) in enumerate(pairs):
+        column[i], column[21 - i] = a, b
+    column[10:12] = ["XA0", B[2]]
+    rows = [[("XC0", {"chain": 1, "dummy": "VDD"}) if u == "dummy" else (u, {"chain": 1})] for u in column]
     rows.append([(i, None) for i in ("XSQ1A", "XSQ1B", "XSQ2A", "XSQ2B")])
-    return Drawn("cph_isq", folder, drawn).place(rows).route()
+    return Drawn("cph_isq", folder, drawn, logic={"D0", "D0B", "D1", "D1B"}).place(rows).route()
 
 
 CELLS = {"cph_isq": cph_isq, "cph_comparator": cph_comparator, "cph_squarer": cph_squarer, "cph_copier": cph_copier,

@@ -91,6 +91,8 @@ def deck(header, netlist, ph, period, conversions, electrode=None, gate_step=Non
 .include {netlist}
 {chr(10).join(includes)}
 .param ph={ph}
+* KLU sparse solver: the same codes as the default one in about half the time on the extracted channel
+.options klu
 * supply with a source impedance
 Vdd vdd_src 0 {{vdd}}
 Rdd vdd_src vdd 1

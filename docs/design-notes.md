@@ -41,17 +41,29 @@ the first rising CLK edge E0. Sample n enters stage 1 in half 2n; stage k sample
 2n + k - 1 and holds its digits through half 2n + k, where python/cadphlog/digits.py reads them at
 the middle (and checks a quarter and three quarters in: a digit that moves there is refused).
 
-## Isq mirror matching (not yet run)
+## Isq legs (cph_isq)
 
 The ratios 400/100 and 1600/400 against 4 are the accuracy that matters (budget +-0.5 %
-systematic). Their random part is not budgeted yet: with the unit pfet_01v8_lvt W/L 0.84/4 in
-moderate inversion a unit's sigma is a few percent, so a 4:1 ratio of 1 and 4 units would carry
-about 2 % sigma, about 1 LSB of DNL at stage 1 (0.46 LSB per 1 %). The rule for the next step: a
-sigma budget of 0.25 % for each ratio, a fixed-seed mismatch run of the stage's Isq legs, and the
-sampled ratios put through the DNL model, held to +-1 LSB with no missing code. Until then it is a
-pending item (isq_mismatch).
+systematic, 0.25 % sigma). The legs are one common-centroid array of 20 pfet_01v8 units in strong
+inversion, each six W/L 2.4/18 in series (259 um^2 a unit): a 4-unit diode fed 400 nA by XMNQ,
+1 unit always on, 3 units steered by D0, 12 by D1. Rows isq_ratio_lo/hi (within 0.5 % of 4) and
+isq_ratio_lo/hi_sigma (30 fixed-seed samples, sigma/mean at most 0.25 %) hold them; the run of the
+sampled ratios through the model's DNL waits for the pipeline model (pending: isq_mismatch).
+Sizing and runs: design-notes-signal.md.
+
+## Digit capture
+
+Each digit is captured at the end of its stage's sample phase by a kit flip-flop (dfxtp_1 clocked
+by SMPB), so D0 and D1 change once a conversion, about 0.3 ns after SMP falls, and hold for a whole
+period; the Isq steering and the control follow only the captured digits (DR15). The IH flip-flop
+takes OH AND OL, so the pair stays a thermometer code.
 
 ## The transfer bench on the machine
+
+The channel decks use ngspice's KLU sparse solver: on the extracted channel at tt, pH 7, it gave
+the same codes and power as the default solver in 232 s against 430 s (2026-12-22, by hand, the
+sign-off run's deck with and without `.options klu`).
+
 
 The transfer bench (python/cadphlog/transfer.py) runs its seven pH points as seven ngspice
 processes, one thread each. The sign-off tool may start it at several corners at once, so the

@@ -69,14 +69,18 @@ name.
 
 Codes of the extracted channel, pH 4 to 10 (run S): tt 54, 81, 108, 133, 159, 186, 211; ss_cold
 (pH 5, 7, 8, 9) 65, 126, 154, 184; ff_hot (pH 4, 6..10) 68, 113, 135, 158, 180, 201. Each pH run
-of the transfer bench took 249 to 283 s on one ngspice thread with the KLU solver (limit 300 s),
-with the other benches sharing the machine. The stage as drawn: [docs/cph_stage.png](docs/cph_stage.png)
+of the transfer bench took 249 to 283 s in run S and 209 to 292 s in CI, on one ngspice thread
+with the KLU solver (limit 300 s), with the other benches sharing the machine. The stage as drawn: [docs/cph_stage.png](docs/cph_stage.png)
 (made by layout/plot.py from `make layout`; 160 x 524 um).
 
 Planted faults (both caught in run S): an Isq unit wired to the wrong leg (the Isq ratio rows
 fail), and a gate landing too close to its stripe in the layout script (DRC fails).
 
-CI: see the closing line of this section once the clean-clone run is made.
+CI: `HOME=$(mktemp -d) bash .ci/run` in a fresh clone of main with the shared folder beside it,
+2026-12-23 01:44 to 02:02 UTC, exit 0 in 1073 s: 35 tests passed; `signoff run` SIGNOFF OPEN on
+both configurations (cadphlog: 12 of 30 spec items passed, the isq fault caught; cph_stage: DRC,
+LVS, extraction, stage_power and the layout fault passed, stage_settle open). Every figure of the
+table above came out the same in CI as in run S; its pH runs took 209 to 292 s on one thread.
 
 What is open and why is in signoff/pending; in short: the comparator's decision time, the
 squarer's law and matching, and the extracted stage's settling (the drawn stage's wiring adds

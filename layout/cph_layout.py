@@ -7,6 +7,7 @@ trunk at the cell's right side. Placement (rows, order, dummies) is written out 
 """
 
 import math
+import os
 import re
 import subprocess
 import sys
@@ -16,7 +17,7 @@ from pathlib import Path
 import gdstk
 
 ROOT = Path(__file__).resolve().parents[1]
-PDK = Path(__import__("os").environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
+PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
 
 L = {"nwell": (64, 20), "dnwell": (64, 18), "tap": (65, 44), "psdm": (94, 20), "nsdm": (93, 44),
      "li": (67, 20), "mcon": (67, 44), "m1": (68, 20), "via1": (68, 44), "m2": (69, 20),
@@ -334,7 +335,7 @@ class Drawn:
         self.quiet = set(quiet)     # storage nodes: a stray fF on them is an error of a few %
         self.cell = gdstk.Cell(name)
         self.pins = []              # (net, row, x, y, layer)
-        self.rows = []              # (y bottom, y top, x right)
+        self.rows = []              # (y bottom, y top, x right, nets of its channel in track order)
 
     def key(self, inst, opt):
         if opt.get("chain"):
@@ -358,7 +359,6 @@ class Drawn:
         keys -= set(DEVS)
         if keys:
             DEVS.update(make_devices(keys, self.folder / f"dev{len(DEVS)}"))
-        made = MADE
         y = 0.0
         for r, row in enumerate(rows):
             items = []
@@ -371,9 +371,9 @@ class Drawn:
                     kind, model, nets, *_ = self.insts[inst]
                 if kind == "mos":
                     k = self.key(inst, opt)
-                    if k not in made:
-                        made[k] = mos_item(*DEVS[k])
-                    cell, pins = made[k]
+                    if k not in MADE:
+                        MADE[k] = mos_item(*DEVS[k])
+                    cell, pins = MADE[k]
                     if not opt.get("chain"):   # parallel fingers: S and D alternate (interchangeable)
                         nets = nets | {f"T{i}": nets["S" if i % 2 == 0 else "D"] for i in range(k[3] + 1)}
                     if opt.get("dummy"):
@@ -384,20 +384,20 @@ class Drawn:
                     layer = "m2"
                 elif kind == "res":
                     k = self.key(inst, opt)
-                    if k not in made:
-                        made[k] = res_item(DEVS[k][0])
-                    cell, pins = made[k]
+                    if k not in MADE:
+                        MADE[k] = res_item(DEVS[k][0])
+                    cell, pins = MADE[k]
                     layer = "m2"
                 elif kind == "kit":
-                    if model not in made:
-                        made[model] = kit_item(model)
-                    cell, pins = made[model]
+                    if model not in MADE:
+                        MADE[model] = kit_item(model)
+                    cell, pins = MADE[model]
                     layer = "m2"
                 else:
                     cell, pins = self.drawn[model]
                     layer = "m4"
                 items.append((cell, [(nets[t], x, yy, layer) for t, x, yy in pins], kind))
-            gap = max(5.5 if any("_pw" in c.name for c, _, _ in items) else GAP, GAP)
+            gap = 5.5 if any("_pw" in c.name for c, _, _ in items) else GAP   # deep n-wells 6.3 um apart
             x, lo, hi = 0.0, min(c.bounding_box()[0][1] for c, _, _ in items), \
                 max(c.bounding_box()[1][1] for c, _, _ in items)
             spans = []

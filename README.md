@@ -69,8 +69,9 @@ name.
 
 Codes of the extracted channel, pH 4 to 10 (run S): tt 54, 81, 108, 133, 159, 186, 211; ss_cold
 (pH 5, 7, 8, 9) 65, 126, 154, 184; ff_hot (pH 4, 6..10) 68, 113, 135, 158, 180, 201. Each pH run
-of the transfer bench took 249 to 283 s in run S and 209 to 292 s in CI, on one ngspice thread
-with the KLU solver (limit 300 s), with the other benches sharing the machine. The stage as drawn: [docs/cph_stage.png](docs/cph_stage.png)
+of the transfer bench took 249 to 283 s in run S, 209 to 292 s in CI and 252 to 366 s in a second
+clean-clone CI run on the final commit (2026-12-23 03:05 UTC), on one ngspice thread with the KLU
+solver, with the other benches sharing the machine: the plan's 300 s a run is not kept every time. The stage as drawn: [docs/cph_stage.png](docs/cph_stage.png)
 (made by layout/plot.py from `make layout`; 160 x 524 um).
 
 Planted faults (both caught in run S): an Isq unit wired to the wrong leg (the Isq ratio rows

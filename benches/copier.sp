@@ -12,7 +12,7 @@
 .include ../cells/cph_copier.spice
 .include ../cells/cph_squarer.spice
 .param vdd=1.8
-* gear integration: trapezoidal integration rings numerically on diode nodes fed by current sources
+* steps of at most 0.25 ns (the held ratio is a small difference of switch charges); gear integration: trapezoidal integration rings numerically on diode nodes fed by current sources
 .option method=gear
 VDD vdd 0 {vdd}
 * clocks through 10 kohm, 1 ns edges
@@ -61,7 +61,7 @@ let rr = 0
 while k < 2
   let ib = lev[k]
   alter IBS dc = $&ib
-  tran 0.5n 4.0u 0 2n
+  tran 0.1n 4.0u 0 0.25n
   meas tran iin_h find i(VMIN) at=3.995u
   meas tran iout_h find i(VMS) at=3.995u
   meas tran ioc_h find i(VMC) at=3.995u

@@ -9,8 +9,8 @@
 * comparator's own trip; OUT drives a kit latch D input (latch transparent). The offset is taken from
 * the currents measured at the ports (0 V sources Vmi, Vmr).
 * Ramp: 0.9 x IREF at 1 us rising to 1.1 x IREF at 81 us (0.25 % per us), back down to 0.9 x IREF at 161 us.
-* The offset is the middle of the rising and the falling trip; lag_pct, half their distance, is what the
-* decision time and any hysteresis move each trip (kept under 0.5 % by the ramp's slope).
+* The offset is the middle of the rising and the falling trip; lag_pct, half their distance, is the
+* hysteresis plus what the decision time moves each trip (the latter kept under 0.5 % by the ramp's slope).
 .subckt fixture VDD VSS OUT iref=300n
 Bsig ni VSS i = {iref} * (0.9 + 0.2*min(max((time-1u)/80u,0),1) - 0.2*min(max((time-81u)/80u,0),1))
 Rsig ni VSS 1g

@@ -1,4 +1,4 @@
-* readout_step: cph_readout after a pH step 4 -> 10 and 10 -> 4, into stage 1 (own check)
+* readout_step: cph_readout after a pH step 4 -> 10, 6 -> 10 and 10 -> 4, into stage 1 (own check)
 * The front end as in the clamp bench (cph_bias, ISFET and REFET models with bodies on SRC, the
 * electrode at 0.9 V through 10 kohm with 10 pF). OUT feeds a real cph_stage clocked by cph_clkgen
 * from a 1 MHz bench clock through 1 kohm (first rise at 0.2 us); the stage's OUT goes into a pfet
@@ -8,8 +8,10 @@
 * OUTS leg (MLS) in the middle of each hold phase: at 3.95 us (the first sample after the step) and
 * at 7.95 us (settled; 6.95 us checks that it has settled).
 * Prints, per step: err_pct_4to10, err_lsb_4to10 (first held sample against the settled one; 1 LSB
-* = 1.09 %), drift_pct_4to10 (6.95 us against 7.95 us), likewise _10to4, and err_lsb, the worse.
-* A step that does not move the held current by 3x or more stops the run with an error.
+* = 1.09 %), drift_pct_4to10 (6.95 us against 7.95 us), likewise _6to10 and _10to4, and err_lsb,
+* the worst. 6 -> 10: a partial step needs another share of ISD's fall from CB than a full one.
+* A full step (4 -> 10, 10 -> 4) that does not move the held current by 3x or more, or 6 -> 10 by 2x
+* (2.6x at ff_hot), stops the run with an error.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../cells/cph_bias.spice
@@ -17,6 +19,7 @@
 .include ../cells/cph_copier.spice
 .include ../cells/cph_squarer.spice
 .include ../cells/cph_comparator.spice
+.include ../cells/cph_isq.spice
 .include ../cells/cph_clkgen.spice
 .include ../cells/cph_stage.spice
 .include ../models/cph_isfet.spice
@@ -24,6 +27,8 @@
 .param vdd=1.8
 .param ph0=4
 .param dv=0.318
+* gear: trapezoidal integration rings on the diode nodes fed by currents (as in the channel decks)
+.options method=gear
 VDD vdd_src 0 {vdd}
 RDD vdd_src vdd 1
 Vclk clk_src 0 pulse(0 {vdd} 0.199u 2n 2n 498n 1u)
@@ -48,14 +53,21 @@ XNX r1 r1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.
 Cw_out out 0 10f
 .control
 set num_threads=1
-let res = vector(6)
+let res = vector(9)
 let bad = 0
 let k = 0
-while k < 2
+while k < 3
+  let minr = 3
   if k = 0
     alterparam ph0 = 4
     alterparam dv = 0.318
-  else
+  end
+  if k = 1
+    alterparam ph0 = 6
+    alterparam dv = 0.212
+    let minr = 2
+  end
+  if k = 2
     alterparam ph0 = 10
     alterparam dv = -0.318
   end
@@ -68,8 +80,8 @@ while k < 2
   meas tran imid find ih at=6.95u
   meas tran iend find ih at=7.95u
   let ratio = iend/ibefore
-  if ratio < 3
-    if ratio > 0.333
+  if ratio < minr
+    if ratio > 1/minr
       let bad = bad + 1
     end
   end
@@ -79,22 +91,28 @@ while k < 2
   let k = k + 1
 end
 if bad > 0
-  echo "readout_step: a step did not move the held current by 3x"
+  echo "readout_step: a step did not move the held current by its bound (3x, 2x for 6 -> 10)"
   quit 1
 end
 let e1 = res[0]
 let l1 = res[1]
 let d1 = res[2]
-let e2 = res[3]
-let l2 = res[4]
-let d2 = res[5]
+let e3 = res[3]
+let l3 = res[4]
+let d3 = res[5]
+let e2 = res[6]
+let l2 = res[7]
+let d2 = res[8]
 echo "err_pct_4to10 = $&e1"
 echo "err_lsb_4to10 = $&l1"
 echo "drift_pct_4to10 = $&d1"
+echo "err_pct_6to10 = $&e3"
+echo "err_lsb_6to10 = $&l3"
+echo "drift_pct_6to10 = $&d3"
 echo "err_pct_10to4 = $&e2"
 echo "err_lsb_10to4 = $&l2"
 echo "drift_pct_10to4 = $&d2"
-let worst = max(abs(l1), abs(l2))
+let worst = max(max(abs(l1), abs(l2)), abs(l3))
 echo "err_lsb = $&worst"
 .endc
 .end

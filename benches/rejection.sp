@@ -21,7 +21,8 @@
 .include ../models/cph_refet.spice
 .param vdd=1.8
 * KLU sparse solver: the same codes as the default one in about half the time on the extracted channel
-.options klu
+* gear integration: trapezoidal rang point to point on the residue currents (+-0.2 uA at 5 ns steps)
+.options klu method=gear
 .param ph=7
 Vdd vdd_src 0 {vdd}
 Rdd vdd_src vdd 1
@@ -41,8 +42,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(d1_0) v(d1_1) v(d2_0) v(d2_1) v(d3_0) v(d3_1) v(d4_0) v(d4_1) v(d5_0) v(d5_1) v(d6_0) v(d6_1) v(d7_0) v(d7_1) v(d8_0) v(d8_1) i(vdd) v(vg)
-* steps up to 10 ns, as in the transfer bench: the error control and the sources' breakpoints resolve the edges
-tran 10n 16.5u 0 10n
+* operating point as in the transfer bench: a 300 us transient op if gmin and source stepping fail
+optran 1 1 1 1u 300u 0
+* steps up to 5 ns, as in the transfer bench (at 10 ns with KLU the kit flip-flops lost their state at clock edges)
+tran 5n 16.5u 0 5n
 wrdata wave.txt v(clk) v(d1_0) v(d1_1) v(d2_0) v(d2_1) v(d3_0) v(d3_1) v(d4_0) v(d4_1) v(d5_0) v(d5_1) v(d6_0) v(d6_1) v(d7_0) v(d7_1) v(d8_0) v(d8_1) i(vdd) v(vg)
 echo "rejection_run = 1"
 .endc

@@ -16,6 +16,7 @@
 .param ihi=1.3u
 .param alt=1
 .option method=gear
+* steps of at most 0.25 ns: with 5 ns the held 80 nA residue moved by 1 % from run to run (numerical), with 1 ns by 0.1 %
 VDD vdd 0 {vdd}
 VDDS vdds 0 {vdd}
 * two-phase clock, 1 ns edges through 10 kohm: PH1 (the stage samples) 5..495 ns, PH2 505..995 ns
@@ -81,7 +82,7 @@ while j < 2
   alterparam alt = 0
   alterparam ilo = $&ilo
   reset
-  tran 1n 4.6u 0 5n
+  tran 0.1n 4.6u 0 0.25n
   let k = 0
   while k < 4
     let tt = tend[k]
@@ -91,7 +92,7 @@ while j < 2
   end
   alterparam ilo = $&ihi
   reset
-  tran 1n 4.6u 0 5n
+  tran 0.1n 4.6u 0 0.25n
   let k = 0
   while k < 4
     let tt = tend[k]
@@ -104,7 +105,7 @@ while j < 2
   alterparam ilo = $&ilo
   alterparam ihi = $&ihi
   reset
-  tran 1n 4.6u 0 5n
+  tran 0.1n 4.6u 0 0.25n
   meas tran vsup find v(vdd) at=1u
   let vs = vsup
   if j = 0

@@ -1,21 +1,5 @@
-* cph_bias: weak-inversion beta-multiplier current reference with start-up and ten
-* cascoded nfet outputs (the channel's one reference).
-*   I = n UT ln(K) / R, K = 8 (MN2 against MN1), R = 4 x res_high_po_0p35 in series;
-*   400 nA at tt 27 C; every weak-inversion gm made from it is ln(K)/R.
-* Ports:
-*   VDD, VSS   supply.
-*   IB1..IB10  outputs; each SINKS 400 nA (tt) out of a pfet diode in its consumer
-*              (node at VDD - |VGS,p|, 0.5 V .. 1.3 V); cascoded, so its current is
-*              held while that node moves.
-* Bias needs: none (self-biased); starts from a slow supply ramp through MS1..MS3.
-* Sizes from tt 27 C kit sweeps (VDS 0.3 V); the project's tables (make tables) agree: nfet_01v8
-* tt n 1.44, Ispec 1.17 uA/sq, gm/ID at most 26.8 /V (ss 29.5, ff 23.4). Corners (.op, final):
-* IB 398 nA tt, 326 nA ss_cold, 516 nA ff_hot; MN1 gm/ID 23.4, 25.5, 20.7 /V (88 % of the
-* weak-inversion maximum at ff_hot).
-*   nfet_01v8 W/L 8/1: gm/ID 23.5 /V at 400 nA (max 27.1), n 1.43 at 10 nA .. 1.65 at 400 nA.
-*   nfet_01v8 W/L 64/1 (nf 8): gm/ID 25.3 /V at 400 nA, so MN2 stays in weak inversion.
 .subckt cph_bias VDD VSS IB1 IB2 IB3 IB4 IB5 IB6 IB7 IB8 IB9 IB10
-* --- core ---------------------------------------------------------------------------
+* core
 * MN1: unit nfet diode, W/L 8/1 (gm/ID 23.5 /V at 400 nA); also the output mirrors' reference.
 XMN1 N1 N1 VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * MN2: K = 8 units (W/L 64/1, 8 fingers); isolated p-well (deep nwell), body tied to its
@@ -32,7 +16,7 @@ XR4 NR3 VSS VSS sky130_fd_pr__res_high_po_0p35 l=49.5
 *          long L for a small VDS error between the diode side and the copy side.
 XMP2 PG PG VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMP1 N1 PG VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* --- start-up ---------------------------------------------------------------------------
+* start-up
 * MS1a..c: weak always-on pull-up, three W/L 0.42/20 in series (the kit's longest L),
 *          about 0.1 uA, charges NS while N1 is low.
 XMS1a NSa VSS VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -42,12 +26,12 @@ XMS1c NS VSS NSb VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 ad=0.1218 as=0.121
 XMS2 NS N1 VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * MS3: injects current from PG into N1 while NS is high; off (VGS < 0) once running.
 XMS3 PG NS N1 VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* --- cascode bias ----------------------------------------------------------------------
+* cascode bias
 * MP3: quarter copy of MP2 (W/L 0.5/4, 100 nA) into MNCB, a long nfet diode (W/L 0.42/6)
 *      whose VGS (about 0.75 V) leaves the output devices about 0.25 V of VDS.
 XMP3 VC PG VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMNCB VC VC VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=6 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* --- outputs: MOk copies MN1 (W/L 8/1, 400 nA); MCk cascode (W/L 8/1) at the port -------
+* outputs: MOk copies MN1 (W/L 8/1, 400 nA); MCk cascode (W/L 8/1) at the port
 XMO1 D1 N1 VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMC1 IB1 VC D1 VSS sky130_fd_pr__nfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMO2 D2 N1 VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -68,7 +52,7 @@ XMO9 D9 N1 VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58
 XMC9 IB9 VC D9 VSS sky130_fd_pr__nfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMO10 D10 N1 VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMC10 IB10 VC D10 VSS sky130_fd_pr__nfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* --- estimated wire loads (2 fF per internal signal net, 5 fF per port) ----------------
+* estimated wire loads (2 fF per internal signal net, 5 fF per port)
 Cw_N1 N1 VSS 2f
 Cw_PG PG VSS 2f
 Cw_NR NR VSS 2f

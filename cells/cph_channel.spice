@@ -1,10 +1,3 @@
-* cph_channel: the whole cadphlog channel: bias, readout, clock generator and pipeline.
-* Ports:
-*   VDD, VSS        supply (1.62 .. 1.98 V)
-*   CLK             bench clock, 1 MHz (PH1 while CLK is high)
-*   ISD, RFD, SRC   ISFET drain, REFET drain and their shared source (the sensors are off-chip
-*                   bench models; the readout clamps ISD and RFD and sinks the 1.6 uA tail at SRC)
-*   D1_0 .. D8_1    latched stage digits (d_k = Dk_0 + Dk_1), for the conversion control
 .subckt cph_channel VDD VSS CLK ISD RFD SRC
 + D1_0 D1_1 D2_0 D2_1 D3_0 D3_1 D4_0 D4_1 D5_0 D5_1 D6_0 D6_1 D7_0 D7_1 D8_0 D8_1
 XB VDD VSS IB1 IB2 IB3 IB4 IB5 IB6 IB7 IB8 IB9 IB10 cph_bias

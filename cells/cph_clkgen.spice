@@ -1,16 +1,3 @@
-* cph_clkgen: non-overlapping two-phase clock from the bench clock, kit standard cells and a kit RC delay.
-* PH1 is high while CLK is high, PH2 while CLK is low; PH1B and PH2B are their complements.
-* Cross-coupled NAND generator: a phase may rise only after the other phase's NAND output has been high
-* (that phase off) for one delay, so the non-overlap gap is one delay plus a NAND and a driver.
-* Delay: clkbuf_1 -> res_high_po_0p35 (L 63 um, 180 squares, about 59 kohm at 325 ohm/sq, with its end resistance) -> MIM cap
-* 10 x 10 um (about 200 fF) -> clkbuf_1; the gap is 9.3 ns at tt (13.0 ns ss_cold, 7.2 ns ff_hot, schematic, bench clkgen), +14 % / -15 % with the resistor
-* corner and about +-10 % with the cap corner, so the gap stays within 5 .. 15 ns at every corner.
-* (A chain of 22 dlygate4sd3_1 did the same with 350 more transistors, a quarter of the whole
-* channel's devices, and slowed every channel run by about that share.)
-* Outputs: PH1 = clkinv_4 of the NAND output, PH1B = clkbuf_4 of it (likewise PH2, PH2B), sized for about
-* 100 fF each (4 stages of copier switches and latch GATE pins) with edges under about 2 ns.
-* Port order of kit cells as in sky130_fd_sc_hd.spice, e.g. nand2_1: A B VGND VNB VPB VPWR Y.
-* Wire loads: 5 fF per port, 2 fF per internal net (estimates, C to VSS).
 .subckt cph_clkgen VDD VSS CLK PH1 PH1B PH2 PH2B
 * input buffer: the bench clock arrives through a source impedance; clkbuf_1 restores its edges
 XIB CLK VSS VSS VDD VDD CK sky130_fd_sc_hd__clkbuf_1

@@ -29,12 +29,13 @@ XP1 VSS G S VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.
 * 100 kohm source degeneration: limits the charge a follower dumps into IIN at turn-on (damps the loop at ff_hot)
 XRS1 S S1 VSS sky130_fd_pr__res_high_po_0p35 l=49.5
 XRS2 S1 IIN VSS sky130_fd_pr__res_high_po_0p35 l=49.5
-* inverter 1: gain from IIN to G; 2/1 at Iref/2 rests IIN at VDD - 1.0 V (ss_cold) to VDD - 0.86 V (ff_hot)
+* inverter 1: gain from IIN to G; 2/1 against the two-unit sink rests IIN at about VDD - 0.94 V (ss_cold)
 XA1 G IIN VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XB1 G NBI VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* two NBI units (about Iref): G and Z fall twice as fast as with one, for 0.4 uW (IL) and 0.9 uW (IH) more
+XB1 G NBI VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 * inverter 2: reads G against a threshold at the middle of the followers' dead zone
 XA2 Z G VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XB2 Z NBI VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XB2 Z NBI VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 * shunt: OUT switches a further NBI leg onto Z, so Z regenerates; hysteresis only at G (estimated 10 to 15 mV)
 XB2S NS NBI VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSW Z OUT NS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -1,33 +1,5 @@
-* cph_readout: ISFET/REFET readout. A five-transistor OTA clamp holds the ISFET and REFET drains
-* equal; nfet translinear loops take the fourth root of each branch current, then divide:
-*   I_OUT = I_C (I_RE / I_IS)^(1/4),  I_C = 400 nA,  I_IS / I_RE = exp(-53 mV (pH - 7) / (n UT)).
-* The clamp OTA is slew-boosted by two rectifying helper pairs (off at the operating point).
-* Ports:
-*   VDD, VSS  supply.
-*   ISD       ISFET drain (the ISFET's current flows out of this port into the ISFET).
-*   RFD       REFET drain (likewise).
-*   SRC       shared source of the ISFET and REFET; this cell sinks 2.0 uA from it: the 1.6 uA
-*             pair tail plus the 400 nA of the cascode-bias diode MVC, which enters SRC here.
-*   IB1, IB2  bias inputs: each is a pfet_01v8_lvt diode (W 1.68 L 2) from which cph_bias SINKS
-*             400 nA (channel convention). IB1 feeds the tail and the clamp, IB2 the loops.
-*   OUT       SINKS I_OUT from stage 1's IN (a pfet storage diode there), through cascode MDK.
-* Loops, each two gate-source drops high; every loop device is nfet_01v8 with one finger width
-* and L per loop (4 um / 0.5 um in the square roots, 8 um / 1 um in the divider) so that a loop's
-* devices share one threshold; the top devices sit in isolated p-wells with body on source, so a
-* loop reads VGS1 + VGS2 = VGS3 + VGS4 in weak inversion with one n:
-*   sqrt1:   A1^2 = I_RE x 400 nA x (16 x 16)/(64 x 16) = I_RE x 100 nA   (A1 30 .. 400 nA)
-*   sqrt2:   A2^2 = A1 x 400 nA                                           (A2 110 .. 400 nA)
-*   divide:  I_OUT x B2 x 64 x 16 = A2 x I_C x 16 x 64                    (I_OUT 110 nA .. 1.2 uA)
-*   B1, B2 likewise from I_IS. Internal loop currents stay within 30 nA .. 400 nA (tt).
-* Sizes from the project's gm/ID tables (make tables: build/tables/summary.csv, W/L 4/2, |VDS| 0.6 V):
-*   nfet_01v8 tt: n 1.44, Ispec 1.17 uA/sq (ss 1.02, ff 1.38); VGS 0.525 V at 100 nA/sq (ss 0.565).
-*   nfet_01v8_lvt ss: VGS 0.454 V at 100 nA/sq, 0.11 V below nfet_01v8 (cascodes, OTA pair:
-*   headroom at 1.62 V).
-*   pfet_01v8_lvt ss: VGS 0.593 V at 100 nA/sq, 0.824 V at 1.6 uA/sq; Ispec 30 .. 130 nA/sq.
-*   A loop device's departure from the exponential law grows about as sqrt(IC), IC = I/(Ispec W/L):
-*   kept at IC 0.03 or less at the largest current of each device (0.016 for MDO at 1.2 uA).
 .subckt cph_readout VDD VSS ISD RFD SRC IB1 IB2 OUT
-* --- bias inputs: the consumer diodes of the channel convention ---------------------------
+* bias inputs: the consumer diodes of the channel convention
 XPB1 IB1 IB1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.68 L=2 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XPB2 IB2 IB2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.68 L=2 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 * pfet legs, the diodes' size: 400 nA each
@@ -38,18 +10,18 @@ XPL3 NL IB2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.68 L=2 nf=1 ad=0.4872 as=0.4
 * matching (sigma VT 3.4/4 = 0.85 mV a device, about 2.4 % of current a leg).
 XNB NB NB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNL NL NL VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* --- tail: five legs of NB sink 2.0 uA from SRC (1.6 uA pair + 400 nA from MVC) ------------
+* tail: five legs of NB sink 2.0 uA from SRC (1.6 uA pair + 400 nA from MVC)
 *     VDS = V(SRC), 0.37 V or more at ss_cold, above the 0.1 V a weak-inversion leg needs.
 XT1 SRC NB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XT2 SRC NB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XT3 SRC NB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XT4 SRC NB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XT5 SRC NB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* --- cascode bias: VCAS = V(SRC) + VGS of a narrow nfet_01v8 diode (W/L 1/4, 1.6 uA/sq, about
+* cascode bias: VCAS = V(SRC) + VGS of a narrow nfet_01v8 diode (W/L 1/4, 1.6 uA/sq, about
 *     0.67 V tt, 0.70 V ss), isolated p-well; the lvt cascodes then hold the drains 0.12 to 0.4 V
 *     above SRC (the pair's VDS) and 0.12 V or more below their pfet diodes (ss_cold).
 XMVC VCAS VCAS SRC SRC sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* --- REFET branch: cascode MCR (fixed gate) and pfet diode PR; MPRC copies I_RE into sqrt1 -----
+* REFET branch: cascode MCR (fixed gate) and pfet diode PR; MPRC copies I_RE into sqrt1
 * MCR: nfet_01v8_lvt W/L 2/0.5, own p-well; 15 nA .. 1.6 uA. Small: RFD and PR are the minority
 *      branch's nodes at pH 4 (30 fF or less).
 XMCR PR VCAS RFD RFD sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -59,11 +31,11 @@ XMCR PR VCAS RFD RFD sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 nf=1 ad=0.58 as=0.58 
 *      mostly narrows the span (W/L 6/2 brought it to +12 % but left the law error as it was).
 XPR PR PR VDD VDD sky130_fd_pr__pfet_01v8_lvt W=3 L=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XPRC R1C PR VDD VDD sky130_fd_pr__pfet_01v8_lvt W=3 L=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* --- ISFET branch: cascode MCI driven by the clamp, pfet diode PI, copy into sqrt1 -----------
+* ISFET branch: cascode MCI driven by the clamp, pfet diode PI, copy into sqrt1
 XMCI PI GC ISD ISD sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPI PI PI VDD VDD sky130_fd_pr__pfet_01v8_lvt W=3 L=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XPIC S1C PI VDD VDD sky130_fd_pr__pfet_01v8_lvt W=3 L=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* --- clamp: five-transistor OTA, + input RFD, - input ISD, output GO -> GC (MCI gate) ---------
+* clamp: five-transistor OTA, + input RFD, - input ISD, output GO -> GC (MCI gate)
 * MA1/MA2: nfet_01v8_lvt W/L 8/0.5 at 200 nA (25 nA/sq, gm/ID about 30 /V at ss); lvt and wide
 *          so that the tail node TA keeps 0.05 .. 0.35 V at ss_cold; 4 um^2 of gate on ISD.
 XMA1 D1 RFD TA VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -103,14 +75,14 @@ XRGB GO GC VSS sky130_fd_pr__res_high_po_0p35 l=1
 * CB: MIM 11 x 11 um (about 0.25 pF) across MCI's gate and source: ISD follows GC when the clamp
 *     slews down, where the minority ISFET alone would discharge ISD at 12 .. 30 nA.
 XCB GC ISD sky130_fd_pr__cap_mim_m3_1 W=11 L=11
-* --- loop references: legs of NL at 400 nA (W/L 4/4). MLYD (I_C) is 5 % wider: it centres
+* loop references: legs of NL at 400 nA (W/L 4/4). MLYD (I_C) is 5 % wider: it centres
 *     I_OUT at 400 nA at pH 7, tt (the loops' own errors otherwise leave it 3 % low).
 XLY1R R1A NL VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XLY1S S1A NL VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XLY2R R2A NL VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XLY2S S2A NL VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XLYD DA NL VSS VSS sky130_fd_pr__nfet_01v8 W=4.2 L=4 nf=1 ad=1.218 as=1.218 pd=8.98 ps=8.98
-* --- sqrt1 of the REFET branch: input I_RE into R1C, output A1 out of R1O -------------------
+* sqrt1 of the REFET branch: input I_RE into R1C, output A1 out of R1O
 * X: W/L 64 (8 fingers of 4/0.5): IC 0.02 at 1.6 uA (tt). Y, P, Q: W/L 16 (2 fingers), 400 nA
 *    at most, IC 0.02. The gates on R1C (Y, Q: 8 um^2) are the minority node's main load.
 XR1X R1C R1A VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=0.5 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
@@ -121,14 +93,14 @@ XR1Q R1O R1C R1E R1E sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8
 * node, which recovered with about 100 ns at tt after a pH step).
 XR1D R1O R1O VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XR1M R2C R1O VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* --- sqrt2 of the REFET branch: A1 into R2C, A2 out of R2O; all W/L 16 -----------------------
+* sqrt2 of the REFET branch: A1 into R2C, A2 out of R2O; all W/L 16
 XR2X R2C R2A VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XR2Y VDD R2C R2A R2A sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XR2P R2E R2E VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XR2Q R2O R2C R2E R2E sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XR2D R2O R2O VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XR2M DC R2O VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* --- sqrt1 and sqrt2 of the ISFET branch (the same sizes) ----------------------------------
+* sqrt1 and sqrt2 of the ISFET branch (the same sizes)
 XS1X S1C S1A VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=0.5 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 XS1Y VDD S1C S1A S1A sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XS1P S1E S1E VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
@@ -145,7 +117,7 @@ XS2D S2O S2O VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd
 XS2M ZN S2O VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XZN ZN ZN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XZM DE ZN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* --- divider: A2 into DC, I_C out of DA, B2 out of DE; MDO sinks I_OUT -----------------------
+* divider: A2 into DC, I_C out of DA, B2 out of DE; MDO sinks I_OUT
 * X, Z: W/L 16 (2 fingers of 8/1); Y, O: W/L 64 (8 fingers of 8/1), IC 0.016 at 1.2 uA. L = 1
 * for less drain-induced shift between X (drain at DC, 1 V) and O. With X, Z at W/L 8 the law
 * bowed by 2.3 LSB; at 32, 1.9; at 16, 1.9 before MDK.
@@ -156,7 +128,7 @@ XDZ VDD DC DE DE sky130_fd_pr__nfet_01v8 W=16 L=1 nf=2 ad=2.32 as=4.64 pd=16.58 
 *      without it MDO's drain followed IN (1.32 .. 1.15 V) and the law bowed by 1.9 LSB.
 XDK OUT VCAS DK VSS sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 XDO DK DE VSS VSS sky130_fd_pr__nfet_01v8 W=64 L=1 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
-* --- estimated wire loads (2 fF per internal net, 5 fF per port) ---------------------------
+* estimated wire loads (2 fF per internal net, 5 fF per port)
 Cw_ISD ISD VSS 5f
 Cw_RFD RFD VSS 5f
 Cw_SRC SRC VSS 5f

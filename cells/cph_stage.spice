@@ -1,29 +1,5 @@
-* cph_stage: one 1.5-bit stage of the logarithmic pipeline.
-*   d = [I >= IL] + [I >= IH] (IL = 300 nA, IH = 600 nA), given as the thermometer pair D1 D0
-*   (00, 01, 11: d = D0 + D1); the residue I^2 / Isq with Isq = 100 nA x 4^d (100, 400, 1600 nA)
-*   is sunk at OUT from the next stage's IN.
-* Ports:
-*   VDD, VSS  supply (1.62 .. 1.98 V)
-*   IN    the stage SOURCES the signal current (100 nA .. 1.6 uA) that the previous stage (or the
-*         readout) pulls out of it: cph_copier's storage device while sampling, its replica diode
-*         while holding.
-*   OUT   the stage SINKS the residue I^2/Isq from the next stage's IN (cph_squarer IOUT).
-*   IB    cph_bias output: sinks 400 nA (tt) from the stage's pfet diode MPD; every local current
-*         (IL, IH, the three Isq, the helper and cascode biases) is a copy of it, so the stage is
-*         ratiometric to the one reference.
-*   SMP, SMPB  sample phase and its complement (PH1/PH1B for odd stages, PH2/PH2B for even).
-*   D0, D1     digits [I >= IL], [I >= IH] captured at the end of SMP by kit flip-flops clocked by SMPB:
-*              a digit steps once a conversion, just after SMP falls, and holds for a whole period.
-* Changed from the plan's port list: HLD and HLDB are not used (the copier steers IN with SMP and
-* its own delayed copies), so they are left out.
-* Unit device of every pfet mirror: pfet_01v8_lvt W/L 0.84/4 for 100 nA, i.e. 476 nA/sq, inversion
-* coefficient about 9 at tt (Ispec 53.8 nA/sq, build/tables/summary.csv): moderate inversion for
-* a lower gm/ID (better current matching than weak inversion) with |VGS| about 0.58 V tt, 0.70 V ss,
-* so every leg keeps more than 0.15 V of VSD(sat) margin into ports at 1.0 V or lower at 1.62 V.
-* Every leg repeats the unit as fingers (W = k x 0.84, nf = k): equal finger widths, so the
-* ratios 3 : 6 (IL, IH) are set by finger count alone (the Isq legs are cph_isq).
 .subckt cph_stage VDD VSS IN OUT IB SMP SMPB D0 D1
-* --- local bias --------------------------------------------------------------------------
+* local bias
 * MPD: 4 units (400 nA from IB), the diode every pfet leg copies.
 XMPD IB IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=3.36 L=4 nf=4 ad=0.4872 as=0.4872 pd=4.52 ps=4.52
 * Isq legs: cph_isq, pfet_01v8 units in strong inversion (one common-centroid array), fed by MNQ.
@@ -39,7 +15,7 @@ XMNB VBH VBH VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.5
 * diode W/L 0.42/2, |VGS| about 0.75 V at 400 nA tt: strong inversion for a cascode bias).
 XMNC VCP VBH VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPC VCP VCP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* --- signal path ----------------------------------------------------------------------------
+* signal path
 XCP VDD VSS IN OUTS OUTC SMP SMPB VCP cph_copier
 XSQ VDD VSS OUTS IREF OUT VBH cph_squarer
 * Splitter: OUTC into the nfet diode MSD; MSL and MSH sink equal copies from the comparators'
@@ -48,7 +24,7 @@ XSQ VDD VSS OUTS IREF OUT VBH cph_squarer
 XMSD OUTC OUTC VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMSL CL OUTC VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMSH CH OUTC VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* --- decision ---------------------------------------------------------------------------------
+* decision
 XCL VDD VSS CL RL OL cph_comparator
 XCH VDD VSS CH RH OH cph_comparator
 * Digit capture: kit flip-flops (transistor level) clocked by SMPB, so D0, D1, D0B and D1B take the

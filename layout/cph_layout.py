@@ -324,15 +324,17 @@ class Drawn:
         """Tracks and trunks in the order analog nets, VSS, quiet nets, VDD, logic nets: the supplies
         shield a storage node from every other net, and the analog nets from clocks and digits."""
         group = 4 if net in self.logic else 2 if net in self.quiet else {"VSS": 1, "VDD": 3}.get(net, 0)
-        return (group, net)
+        return (group, self.rank.get(net, 0), net)
 
-    def __init__(self, name, folder, drawn, logic=(), quiet=()):
+    def __init__(self, name, folder, drawn, logic=(), quiet=(), local=(), rank=None):
         self.name = name
         self.ports, self.insts = subckt(name, set(CELLS))
         self.folder = folder
         self.drawn = drawn          # {cell name: (gdstk cell, pins)} of drawn cells already made
         self.logic = set(logic)     # nets that swing rail to rail
         self.quiet = set(quiet)     # storage nodes: a stray fF on them is an error of a few %
+        self.local = set(local)     # fast inner nodes: trunk beside their pins, not at the cell's side
+        self.rank = rank or {}      # within a group: -1 first, +1 last (keeps two nets' tracks apart)
         self.cell = gdstk.Cell(name)
         self.pins = []              # (net, row, x, y, layer)
         self.rows = []              # (y bottom, y top, x right, nets of its channel in track order)
@@ -436,7 +438,14 @@ class Drawn:
             rows_of.setdefault(net, set()).add(row)
         trunks = sorted((n for n, rs in rows_of.items() if len(rs) > 1 or n in self.ports), key=self.order)
         right = max(r[2] for r in self.rows)
-        trunk_x = {n: right + 1.0 + i * TRUNK for i, n in enumerate(trunks)}
+        far = [n for n in trunks if n not in self.local or n in self.ports]
+        trunk_x = {n: right + 1.0 + i * TRUNK for i, n in enumerate(far)}
+        rightmost = {n: max(p[2] for p in self.pins if p[0] == n) for n in set(trunks) - set(far)}
+        for net in sorted(rightmost, key=rightmost.get):
+            x = rightmost[net] + 0.6   # met4, clear of the other local trunks
+            while any(abs(x - trunk_x[n]) < TRUNK for n in trunk_x if n in self.local):
+                x += TRUNK
+            trunk_x[net] = x
         track_y = {}
         for r, (y0, y1, _, nets) in enumerate(self.rows):
             for t, net in enumerate(nets):
@@ -488,13 +497,15 @@ class Drawn:
 def cph_comparator(folder, drawn):
     rows = [   # matched units in common centroid (A B A), their cascodes above them in the same order
         [(i, None) for i in "XMN1A XMN2 XMN1B".split()],
-        [(i, None) for i in "XMN1CA XMN2C XMN1CB XN1".split()],
-        [(i, None) for i in "XNBI XNPC XB1 XB2 XB2S XSW XI1N".split()],
-        [(i, None) for i in "XMPB XMP2A XMP1 XMP2B XMPC1 XA1 XA2 XI1P".split()],
-        [(i, None) for i in "XMP2CA XMP1C XMP2CB XMPC2 XP1".split()],
+        [(i, None) for i in "XN1 XMN1CA XMN2C XMN1CB".split()],
+        [(i, None) for i in "XB1 XB2 XSW XI1N XB2S XNBI XNPC".split()],   # gain stages at the left, one above
+        [(i, None) for i in "XA1 XA2 XI1P XMPB XMP2A XMP1 XMP2B XMPC1".split()],   # the other: G and Z short
+        [(i, None) for i in "XP1 XMP2CA XMP1C XMP2CB XMPC2".split()],
         [(i, None) for i in "XRS1 XRS2".split()],
     ]
-    return Drawn("cph_comparator", folder, drawn, logic={"OUT", "Z"}).place(rows).route()
+    return Drawn("cph_comparator", folder, drawn, logic={"OUT", "Z"},
+                 local={"G", "Z", "S", "NS", "NBI"},
+                 rank={"G": -1, "IIN": 1, "S": 1, "S1": 1}).place(rows).route()   # G's track away from IIN and S
 
 
 def cph_squarer(folder, drawn):
@@ -510,16 +521,14 @@ def cph_squarer(folder, drawn):
 
 
 def cph_copier(folder, drawn):
-    rows = [
-        [("XMLS", None), ("XMS", None), ("XMR", None), ("XMLC", None)],
-        [("XMC", None), ("XMD", None), ("XMCS", None), ("XMCC", None)],
-        [("XS1", None), ("XS1D", None), ("XS3", None), ("XS2", None)],
-        [("XI1P", None), ("XI2P", None), ("XN3P1", None), ("XN3P2", None), ("XN2P1", None), ("XN2P2", None)],
-        [("XS4", None), ("XI1N", None), ("XI2N", None), ("XN3N1", None), ("XN3N2", None), ("XN2N1", None),
-         ("XN2N2", None)],
+    rows = [   # G's pins in one row (one short track, no trunk); N and P, in the diode's loop while sampling, at the left
+        [(i, None) for i in "XS1D XS1 XMS XMLS XMLC".split()],
+        [(i, None) for i in "XMC XS4 XMD XMCS XMCC".split()],
+        [(i, None) for i in "XS3 XS2 XMR XI1P XI2P XN3P1 XN3P2 XI3P XI4P".split()],   # R and IN, which follow the next input in hold, away from G
+        [(i, None) for i in "XI1N XI2N XN3N1 XN3N2 XI3N XI4N".split()],
     ]
-    logic = {"SMP", "SMPB", "A", "SD", "G3", "G2", "n3", "n2"}
-    return Drawn("cph_copier", folder, drawn, logic=logic, quiet={"G"}).place(rows).route()
+    logic = {"SMP", "SMPB", "A", "SD", "G3", "G3B", "G2", "n3"}
+    return Drawn("cph_copier", folder, drawn, logic=logic, local={"N", "P", "Q"}).place(rows).route()
 
 
 def cph_stage(folder, drawn):

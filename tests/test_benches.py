@@ -97,3 +97,13 @@ def test_step_sign_follows_the_isfet_model(tmp_path):
     deck = transfer.channel.deck(tmp_path / "h.spice", netlist, 4, 1e-6, 2, gate_step=(3e-6, transfer.step_volts(4)))
     assert "Vstep vg gis pwl(0 0 3e-06 0 3.002e-06 0.318)" in deck
     assert "Xis isd gis src src cph_isfet" in deck
+    # the transient op of 300 us comes before the transient, not the 10 us default
+    assert deck.index("optran 1 1 1 1u 300u 0") < deck.index("\ntran ")
+    assert ".options klu method=gear" in deck
+
+
+def test_plain_rejection_deck_solves_as_the_channel_deck():
+    # benches/rejection.sp is written by hand; it must keep the channel deck's solver and op lines
+    plain = (transfer.channel.ROOT / "benches" / "rejection.sp").read_text()
+    assert ".options klu method=gear" in plain
+    assert plain.index("optran 1 1 1 1u 300u 0") < plain.index("\ntran ")

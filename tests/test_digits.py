@@ -87,3 +87,24 @@ def test_crossings_and_interpolation():
     assert waveform.value_at(t, v, 0.25) == pytest.approx(0.5)
     with pytest.raises(WaveformError):
         waveform.value_at(t, v, 4.0)
+
+
+def test_refused_apart_from_unreadable():
+    # codes that have not settled are a measured refusal; a missing vector is a waveform that can't be read
+    with pytest.raises(digits.Refused):
+        digits.settled_code([(n, [], c) for n, c in enumerate([100, 103, 101, 100])])
+    with pytest.raises(WaveformError) as caught:
+        digits.codes({"time": [0.0, 1.0], "clk": [0.0, 1.8]}, 1.8)
+    assert not isinstance(caught.value, digits.Refused)
+
+
+def test_transfer_power_window_known_and_short():
+    from cadphlog import transfer
+    period, vdd = 1e-6, 1.8
+    time = [i * 1e-9 for i in range(16000)]
+    clk = [vdd if (t - 0.2e-6) % period < period / 2 and t >= 0.2e-6 else 0.0 for t in time]
+    wave = {"time": time, "clk": clk, "i(vdd)": [-100e-6 if t < 8e-6 else -1e-3 for t in time]}
+    assert transfer.supply_power(wave, vdd) == pytest.approx(180e-6, rel=1e-3)
+    short = {k: v[:6000] for k, v in wave.items()}
+    with pytest.raises(WaveformError, match="power window"):
+        transfer.supply_power(short, vdd)

@@ -25,7 +25,7 @@ CORNERS = {  # as the locked limits give them
 T0 = 0.2e-6          # first rising clock edge (its midpoint)
 EDGE = 2e-9          # bench clock rise and fall
 ELECTRODE_V = 0.9    # reference electrode, nominal
-STEP = 10e-9        # largest transient step: edges are resolved by the error control, not by it
+STEP = 5e-9         # largest transient step: at 10 ns with KLU the kit flip-flops lost their state at clock edges (docs/failures.md)
 
 
 def digit_nodes():
@@ -57,6 +57,17 @@ def own_netlist(folder):
     path = Path(folder) / "cells.spice"
     path.write_text("".join((ROOT / "cells" / f"{name}.spice").read_text() + "\n" for name in LEAVES))
     return path
+
+
+def bench_setup(signoff, out, corner):
+    """(folder, header, netlist, vdd) of a command bench: the sign-off tool's, or its own by hand."""
+    if signoff:
+        return (Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]),
+                Path(os.environ["SIGNOFF_NETLIST"]), float(os.environ["SIGNOFF_VDD"]))
+    folder = Path(out).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    header, vdd = own_header(folder, corner)
+    return folder, header, own_netlist(folder), vdd
 
 
 def deck(header, netlist, ph, period, conversions, electrode=None, gate_step=None, extra_save=()):
@@ -92,7 +103,8 @@ def deck(header, netlist, ph, period, conversions, electrode=None, gate_step=Non
 {chr(10).join(includes)}
 .param ph={ph}
 * KLU sparse solver: the same codes as the default one in about half the time on the extracted channel
-.options klu
+* gear integration: trapezoidal rang point to point on the residue currents (+-0.2 uA at 5 ns steps)
+.options klu method=gear
 * supply with a source impedance
 Vdd vdd_src 0 {{vdd}}
 Rdd vdd_src vdd 1
@@ -112,6 +124,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save {saves}
+* operating point: if gmin and source stepping fail, a transient op of 300 us in 1 us steps, long enough
+* for the Isq gate nodes (about 46 pF on about 300 nA) to settle; the default 10 us left them unsettled
+optran 1 1 1 1u 300u 0
 tran {STEP:.3g} {stop:.6g} 0 {STEP:.3g}
 wrdata wave.txt {saves}
 .endc

@@ -13,6 +13,15 @@ from . import stagerule, waveform
 from .waveform import WaveformError
 
 
+class Refused(WaveformError):
+    """A readable waveform whose digits give no code: a digit between the levels or moving inside its
+    window, a pair D1 high with D0 low, or codes that have not settled."""
+
+
+class RefusedPair(Refused):
+    """A pair D1 high with D0 low (stagerule.thermometer refuses it)."""
+
+
 def node(stage, bit):
     """The vector name of stage k's latched comparator output (bit 0: IL, bit 1: IH)."""
     return f"d{stage}_{bit}"
@@ -42,7 +51,7 @@ def level(value, vdd, what):
         return 1
     if value <= 0.2 * vdd:
         return 0
-    raise WaveformError(f"{what} = {value:.3g} V is neither low nor high")
+    raise Refused(f"{what} = {value:.3g} V is neither low nor high")
 
 
 def stage_digit(wave, edges, stage, sample, vdd):
@@ -58,9 +67,12 @@ def stage_digit(wave, edges, stage, sample, vdd):
         seen = {level(waveform.value_at(time, values, start + f * (end - start)), vdd,
                       f"{node(stage, bit)} at {start + f * (end - start):.4g} s") for f in (0.25, 0.5, 0.75)}
         if len(seen) != 1:
-            raise WaveformError(f"{node(stage, bit)} changes inside its stable window {start:.4g}..{end:.4g} s (sample {sample})")
+            raise Refused(f"{node(stage, bit)} changes inside its stable window {start:.4g}..{end:.4g} s (sample {sample})")
         bits.append(seen.pop())
-    return stagerule.thermometer(bits[0], bits[1], stage)
+    try:
+        return stagerule.thermometer(bits[0], bits[1], stage)
+    except ValueError as error:
+        raise RefusedPair(f"{error} (sample {sample})") from None
 
 
 def codes(wave, vdd, stages=stagerule.STAGES, first=0):
@@ -74,7 +86,7 @@ def codes(wave, vdd, stages=stagerule.STAGES, first=0):
         raise WaveformError(f"missing vectors {', '.join(missing)}")
     edges = clock_edges(wave["time"], wave["clk"], vdd)
     found, n = [], first
-    while True:
+    while 2 * n + stages + 1 < len(edges):  # the last stage's window ends inside the waveform
         digits = [stage_digit(wave, edges, k, n, vdd) for k in range(1, stages + 1)]
         if None in digits:
             break
@@ -91,5 +103,5 @@ def settled_code(conversions, last=4):
         raise WaveformError(f"{len(conversions)} complete conversions, {last} needed")
     tail = sorted(code for _, _, code in conversions[-last:])
     if tail[-1] - tail[0] > 1:
-        raise WaveformError(f"the last {last} codes spread over {tail}: the channel has not settled")
+        raise Refused(f"the last {last} codes spread over {tail}: the channel has not settled")
     return tail[len(tail) // 2]

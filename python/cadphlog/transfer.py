@@ -15,8 +15,11 @@ Printed (name = number): code_ph4 .. code_ph10, err_lsb (worst code error after 
 correction from the pH 4 and pH 10 codes), err_ph (where), power_uw (mean supply power over the
 settled conversions, worst pH point), margin_low_codes and margin_high_codes (codes at pH 4 and
 pH 10 from the ends), step_err_lsb (worst first-code error after the steps), run_s_ph4 .. (each
-run's time). A run that fails, or a waveform that can't be read, ends the bench with exit status 1
-and no figure for it.
+run's time), refused_runs (runs that were read but whose digits gave no code: a digit moving in its
+window or between the levels, a pair 10, or codes not settled; they have no code and the bench
+prints no err_lsb or step_err_lsb, but power_uw when every run was read), ctrl_replay_mismatches (each run's clock and digits replayed into cph_ctrl, its codes
+against the Python extraction sample by sample: replay.py; worst run). A run that fails, or a waveform that can't be read, ends the bench with exit status 1
+and no figure for it. Beside them, model_diff_lsb: the model's codes at the seven pH points (modelcheck).
 
     python3 -m cadphlog.transfer --signoff                   # under the sign-off tool (command bench)
     python3 -m cadphlog.transfer --corner tt --out DIR       # by hand, with its own header
@@ -31,7 +34,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import channel, digits, linearity, power, waveform
+from . import channel, digits, linearity, modelcheck, power, replay, waveform
 
 PHS = [4, 5, 6, 7, 8, 9, 10]
 SETTLED = 4          # conversions whose codes give the pH's code
@@ -83,24 +86,29 @@ def run_one(folder, header, netlist, ph, period, minutes, after=AFTER_STEP, extr
     return seconds
 
 
-def judge(folder, ph, vdd):
+def judge(wave, ph, vdd, watts):
     """(settled code, first code after the step, power in W, every code in order) from one run's waveform.
 
-    The power is the mean over E(2 first) .. E(2m), from stage 1's sample phase of the first settled
-    conversion to that of sample m; its last quarter period follows the pH step.
+    watts: the run's supply_power, which does not depend on the codes.
     """
-    wave = waveform.read(folder / "wave.txt", ["clk", "i(vdd)"] + channel.digit_nodes())
     conversions = digits.codes(wave, vdd)
     before = [c for c in conversions if c[0] < BEFORE_STEP]
     after = [c for c in conversions if c[0] == BEFORE_STEP]
     if len(before) < BEFORE_STEP or not after:
         raise waveform.WaveformError(f"pH {ph}: {len(conversions)} complete conversions, {BEFORE_STEP + 1} needed")
     code = digits.settled_code(before, SETTLED)
+    return code, after[0][2], watts, [c for _, _, c in conversions]
+
+
+def supply_power(wave, vdd):
+    """Mean supply power in W over E(2 first) .. E(2m), whatever the codes: from stage 1's sample phase
+    of the first settled conversion to that of sample m; its last quarter period follows the pH step."""
     edges = digits.clock_edges(wave["time"], wave["clk"], vdd)
     first = BEFORE_STEP - SETTLED
+    if len(edges) <= 2 * BEFORE_STEP:
+        raise waveform.WaveformError(f"{len(edges)} clock edges, {2 * BEFORE_STEP + 1} needed for the power window")
     supply = [-i for i in wave["i(vdd)"]]
-    watts = power.average_power(wave["time"], supply, vdd, edges[2 * first], edges[2 * BEFORE_STEP])
-    return code, after[0][2], watts, [c for _, _, c in conversions]
+    return power.average_power(wave["time"], supply, vdd, edges[2 * first], edges[2 * BEFORE_STEP])
 
 
 def figures(results):
@@ -129,23 +137,17 @@ def main(argv=None):
     parser.add_argument("--after", type=int, default=AFTER_STEP, help="samples converted after the step (out-of-range check)")
     parser.add_argument("--save", nargs="*", default=[], help="further vectors to write to each run's wave.txt, e.g. v(xch.xp.xs1.cl)")
     args = parser.parse_args(argv)
-    if args.signoff:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    else:
-        folder = Path(args.out).resolve()
-        folder.mkdir(parents=True, exist_ok=True)
-        header, vdd = channel.own_header(folder, args.corner)
-        netlist = channel.own_netlist(folder)
+    folder, header, netlist, vdd = channel.bench_setup(args.signoff, args.out, args.corner)
     phs = [int(p) if float(p).is_integer() else p for p in args.ph]
-    failures, results = [], {}
+    failures, results, replays, refused = [], {}, {}, {}
     # One corner's seven runs at a time on the machine: the sign-off tool may start the bench at
     # several corners together, and each ngspice run is to keep a core of its own.
     lock_path = channel.ROOT / "build" / "transfer.lock"
     lock_path.parent.mkdir(parents=True, exist_ok=True)
     lock = open(lock_path, "w")
     fcntl.flock(lock, fcntl.LOCK_EX)
+    # model_agreement: the model's block runs on the eighth core while the channel runs go
+    check = modelcheck.start(folder / "model", header, netlist, vdd, PHS) if phs == PHS and args.period == 1e-6 else None
     with concurrent.futures.ThreadPoolExecutor(max_workers=min(args.jobs, len(phs))) as pool:
         futures = {pool.submit(run_one, folder / f"ph{ph}", header, netlist, ph, args.period, args.minutes, args.after,
                                args.save): ph for ph in phs}
@@ -154,16 +156,30 @@ def main(argv=None):
             try:
                 seconds = future.result()
                 print(f"run_s_ph{ph} = {seconds:.1f}", flush=True)
-                results[ph] = judge(folder / f"ph{ph}", ph, vdd)
+                wave = waveform.read(folder / f"ph{ph}" / "wave.txt", ["clk", "i(vdd)"] + channel.digit_nodes())
+                replays[ph] = replay.run_wave(wave, vdd, folder / f"ph{ph}")
+                watts = supply_power(wave, vdd)
+                try:
+                    results[ph] = judge(wave, ph, vdd, watts)
+                except digits.Refused as error:  # the run is read, but its digits give no code
+                    refused[ph] = watts
+                    print(f"# pH {ph} refused: {error}; {watts * 1e6:.1f} uW", flush=True)
+                    continue
                 print(f"# pH {ph}: code {results[ph][0]}, first code after the step {results[ph][1]}, "
-                      f"{results[ph][2] * 1e6:.1f} uW", flush=True)
+                      f"{watts * 1e6:.1f} uW", flush=True)
             except (RuntimeError, waveform.WaveformError, ValueError) as error:
                 failures.append(str(error))
                 print(f"# {error}", file=sys.stderr, flush=True)
+    if replays:
+        print(f"ctrl_replay_mismatches = {max(replays.values())}")
     if failures:
         print(f"# transfer: {len(failures)} of {len(phs)} runs failed", file=sys.stderr)
         return 1
-    if sorted(results) != PHS:  # a partial or out-of-range set: every code of every run, no figure
+    if refused:
+        print(f"refused_runs = {len(refused)}")
+        if sorted(list(refused) + list(results)) == PHS:  # every run read: the power stands without the codes
+            print(f"power_uw = {max(list(refused.values()) + [r[2] for r in results.values()]) * 1e6:.4g}")
+    if sorted(results) != PHS:  # a partial, refused or out-of-range set: every code of every run, no figure
         for ph in sorted(results):
             print(f"# pH {ph}: codes {results[ph][3]} (the step to pH {far_end(ph)} before sample {BEFORE_STEP})")
             print(f"code_ph{ph} = {results[ph][0]}")
@@ -174,6 +190,8 @@ def main(argv=None):
     for ph in PHS:
         code, after, watts = results[ph][:3]
         print(f"# {ph:>2}   {code:>4}   {after:>4} (pH {far_end(ph)})   {watts * 1e6:.1f}")
+    if check is not None:
+        modelcheck.report(check, {ph: results[ph][0] for ph in PHS})
     return 0
 
 

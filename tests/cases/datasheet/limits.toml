@@ -1,0 +1,6 @@
+[[spec]]
+name = "gain"
+figure = "ac.gain_db"
+min = 50
+unit = "dB"
+about = "Gain"

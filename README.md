@@ -30,72 +30,88 @@ KLayout DRC and matched by netgen; its extraction stands in all eight places of 
    +------------------------------------------------------------------------------+
                  | D1_0 .. D8_1 (d_k = Dk_0 + Dk_1)
                  v
-   code = floor(sum_k d_k 2^(7-k) + 1/2)   (python/cadphlog today; cph_ctrl in RTL not built yet)
+   cph_ctrl (rtl/, SystemVerilog): odd stages read on rising CLK edges, even on falling ones,
+   aligned, code = floor(sum_k d_k 2^(7-k) + 1/2) with valid, one a clock, 6 periods latency
 ```
+
+The real-number model rtl/cph_pipeline_model.sv (each stage: copier error, thresholds, squarer law
+and Isq from block runs at the corner) gives the DNL rows and the model's agreement with the
+transistors; the control goes through the kit's stock OpenROAD flow (flow/). The datasheet:
+[docs/datasheet.md](docs/datasheet.md).
 
 ## Results
 
 "extracted": the drawn cells (cph_comparator, cph_squarer, cph_copier, cph_isq and the whole
 cph_stage, flat) as Magic extracts them, C only; cph_bias, cph_readout and cph_clkgen stay
-schematics (hand-written netlists with junction areas and estimated wire loads). Kit models
-sky130A, ngspice 45, 1 MS/s. "tt" is typical, 1.8 V, 27 C; "ss_cold" slow, 1.62 V, 0 C, high
-R and C; "ff_hot" fast, 1.98 V, 70 C, low R and C. Run S: `signoff run -j 3
-signoff/cadphlog.toml` and `signoff run signoff/cph_stage.toml` in the work tree, 2026-12-23
-01:16 to 01:43 UTC (SIGNOFF OPEN, every miss on signoff/pending); run CI: the clean-clone CI run
-named below, which repeats run S. Schematic figures come from the block notes, by the run they
-name.
+schematics (hand-written netlists with junction areas and estimated wire loads). "model": the
+real-number model with parameters from block runs of the extracted cells at the corner. Kit
+models sky130A, ngspice 45 (channel decks with the KLU solver and gear integration, steps of at most 5 ns), Icarus 13,
+OpenROAD (ORFS, sky130hd), 1 MS/s. "tt" is typical, 1.8 V, 27 C; "ss_cold" slow, 1.62 V, 0 C,
+high R and C; "ff_hot" fast, 1.98 V, 70 C, low R and C. Run CI: `HOME=$(mktemp -d) bash .ci/run`
+in a fresh clone of main with the shared folder beside it, 2026-12-23 16:41 to 17:24 UTC on commit 0ad6629 (exit 0; 2585 s). Every row with its least, typical
+and greatest figure: the datasheet's table.
 
-| Row (limit) | tt | ss_cold | ff_hot | Netlist, run |
+| Row (limit) | tt | ss_cold | ff_hot | Netlist |
 |---|---|---|---|---|
-| transfer_tt: worst code error after two-point correction, pH 4..10 (at most 3 LSB, tt) | **1.67 LSB, met** | | | extracted stage, S |
-| transfer: the same at every corner (at most 3 LSB) | 1.67 LSB | no figure: 3 of 7 runs refused (pH 4, 6, 10 not settled) | no figure: pH 5 not settled (codes 88..90) | extracted stage, S |
-| power: supply, worst pH point (at most 360 uW, tt) | **247 uW, met** | (168 uW) | (393 uW) | extracted stage, S |
-| rejection: code shift for +-20 mV on the electrode, pH 7 (at most 1 LSB) | **0, met** | **0, met** | **1, met** | extracted stage, S |
-| decision: +-1 % of IL and IH within 100 ns | 1000 (one case none within 1 us; others 273..565 ns) | 1000 (two cases none) | 1000 (270..677 ns) | extracted comparator, S; schematic 35..79 ns tt / ff_hot, 226..230 ns ss_cold, with state errors (design-notes-decide.md) |
-| offset: mean +-3 sigma within +-8 % (30 samples, tt) | **-4.33 .. +3.69 %, met** | | | extracted comparator, S |
-| square: within 3 % of IIN^2/IREF | 4.62 % | 11.30 % | 4.55 % | extracted, S |
-| square_mismatch: every one of 30 samples within 3 % (tt) | 3.51 .. 11.16 %, 30 outside | | | extracted, S |
-| clamp_pm: clamp phase margin at pH 4, 7, 10 (at least 55 deg) | **84.6 deg min, met** | **met** | **met** (84.6 .. 94.6 over all) | schematic, S |
-| startup: reference after a slow ramp, 0 C and 70 C (at least 200 nA) | **met** | **325.9 nA min, met** | **met** (325.9 .. 515.9) | schematic, S |
-| clock gaps (own rows, 5 .. 15 ns) | **9.3 ns, met** | **13.03 ns, met** | **7.17 ns, met** | schematic, S |
-| transfer_step (own row): first code after a pH step to the far end (at most 3 LSB) | 13 LSB (pH 10 to 4: 66 against 54) | no figure | no figure | extracted stage, S |
-| isq_ratio_lo / hi (own rows, 4 within 0.5 %) | **3.9998 / 3.9998, met** | **3.9995 / 3.9997, met** | **met** | extracted, S |
-| isq_ratio_lo / hi_sigma (own rows, 30 samples, at most 0.25 %) | **0.238 / 0.118 %, met** | | | extracted, S |
-| square_step (own row, at most 1.5 %) | 2.62 % | 5.84 % | 2.49 % | extracted, S |
-| stage_settle (cph_stage, at most 0.3 %) | 9.4 % | 14.9 % | 1.1 % | extracted stage, S; schematic 0.095 / 0.028 / 0.230 % |
-| stage_power (cph_stage, at most 33 uW, tt) | **31.0 uW, met** | | | extracted stage, S |
-| drawn stage: DRC (Magic, KLayout), LVS (netgen) | **clean, match** (cph_stage 290 devices; also cph_isq, cph_comparator, cph_squarer, cph_copier) | | | layout, S |
-| model_agreement, dnl_max, dnl_min, missing_codes, ctrl_*, flow_* | not built | | | |
+| transfer_tt: worst code error after two-point correction, pH 4..10 (at most 3 LSB, tt) | **2 LSB, met** (codes 55, 80, 107, 134, 160, 187, 211) | | | extracted stages |
+| transfer: the same at every corner | **2 LSB, met** | **2.5 LSB, met** (codes 33, 63, 90, 123, 151, 180, 208) | **2 LSB, met** (codes 72, 93, 118, 138, 160, 183, 204) | extracted stages |
+| power: supply, worst pH point (at most 360 uW, tt) | **241.1 uW, met** | (177.9 uW) | (351.8 uW) | extracted stages |
+| rejection: code shift for +-20 mV on the electrode, pH 7 (at most 1 LSB) | **0, met** | **0, met** | **1, met** | extracted stages |
+| model_agreement: model against transistor codes at the seven pH points (at most 2 LSB, tt) | 3 LSB (pH 4: model 58, transistors 55) | | | model, extracted stages |
+| decision: +-1 % of IL and IH within 100 ns | 1000 ns (delays 219 / 129 / 105 / 64 ns, end states fail) | 1000 ns (no decision at +1 %) | 1000 ns (162 / 123 / 84 / 63 ns) | extracted comparator |
+| offset: mean +-3 sigma within +-8 % (30 samples, tt) | **-4.21 .. +4.04 %, met** | | | extracted comparator |
+| square: within 3 % of IIN^2/IREF | 4.57 % | 8.02 % | 4.38 % | extracted |
+| square_mismatch: every one of 30 samples within 3 % (tt) | 3.32 .. 9.19 %, 30 outside | | | extracted |
+| clamp_pm: clamp phase margin at pH 4, 7, 10 (at least 55 deg) | **84.6 deg min, met** | **85.9, met** | **84.7, met** | schematic |
+| startup: reference after a slow ramp, 0 C and 70 C (at least 200 nA) | **365.6 nA min, met** | **325.9 nA min, met** | **421.7 nA min, met** | schematic |
+| dnl_max / dnl_min: model DNL (within +-1 LSB, tt and ss_cold) | **0.33 / -1.00, met** | **0.37 / -1.00, met** | | model |
+| missing_codes: model (none, tt and ss_cold) | 2 | 7 | | model |
+| ctrl_bench, ctrl_coverage, ctrl_reset | **0 failures, 256 codes, 0 unknown: met** | | | RTL, Icarus |
+| flow_*: setup / hold slack slow, fast; route violations (5 % derate) | **487.5 / 0.569 ns, 488.8 / 0.097 ns, 0: met** | | | routed, OpenROAD |
+| transfer_step (own row): first code after a pH step to the far end (at most 3 LSB) | 4 LSB | 9 LSB | **3 LSB** | extracted stages |
+| ctrl_replay (own row): transfer runs' digits replayed into cph_ctrl, codes that differ from the extraction | **0, met** | **0, met** | **0, met** | RTL on extracted-stage waveforms |
+| clock gaps (own rows, 5 .. 15 ns) | **9.33 ns, met** | **13.03 ns, met** | **7.17 ns, met** | schematic |
+| isq_ratio_lo / hi (own rows, 4 within 0.5 %) | **3.9998 / 3.9998, met** | **3.9995 / 3.9997, met** | **3.9999 / 3.9999, met** | extracted |
+| isq_ratio_lo / hi_sigma (own rows, 30 samples, at most 0.25 %) | **0.238 / 0.118 %, met** | | | extracted |
+| isq_dnl_max / min / missing (own rows, 30 samples: sampled Isq ratios in the model) | **+0.144 / -0.142 LSB, 0, met** | | | model |
+| square_step (own row, at most 1.5 %) | 2.85 % | 4.56 % | 2.43 % | extracted |
+| stage_settle (cph_stage, at most 0.3 %) | **0.215 %, met** | 0.584 % | **0.276 %, met** | extracted stage |
+| stage_power (cph_stage, at most 33 uW, tt) | **29.5 uW, met** | | | extracted stage |
+| drawn stage: DRC (Magic, KLayout), LVS (netgen), extraction | **clean, match** (cph_stage 289 devices, and its four drawn cells) | | | layout |
+| transfer_2msps (stretch, 2 MS/s, tt) | 3.33 LSB (first figure; the stretch goal is 2 LSB) | | | extracted stages |
 
-Codes of the extracted channel, pH 4 to 10 (run S): tt 54, 81, 108, 133, 159, 186, 211; ss_cold
-(pH 5, 7, 8, 9) 65, 126, 154, 184; ff_hot (pH 4, 6..10) 68, 113, 135, 158, 180, 201. Each pH run
-of the transfer bench took 249 to 283 s in run S, 209 to 292 s in CI and 252 to 366 s in a second
-clean-clone CI run on the final commit (2026-12-23 03:05 UTC), on one ngspice thread with the KLU
-solver, with the other benches sharing the machine: the plan's 300 s a run is not kept every time. The stage as drawn: [docs/cph_stage.png](docs/cph_stage.png)
-(made by layout/plot.py from `make layout`; 160 x 524 um).
+Planted faults, all caught in run CI: an Isq unit wired to the wrong leg (isq_ratio_lo), a D1 unit of
+the Isq array wired to IREF (the model's dnl_max), the control reading a digit pair as binary
+(ctrl_bench), and a gate landing too close in the layout script (DRC).
 
-Planted faults (both caught in run S): an Isq unit wired to the wrong leg (the Isq ratio rows
-fail), and a gate landing too close to its stripe in the layout script (DRC fails).
+CI (run CI above): 110 tests pass; `signoff run` gives SIGNOFF OPEN on signoff/cadphlog.toml (27
+of 34 spec items passed; every miss is on signoff/pending) and SIGNOFF OPEN on signoff/cph_stage.toml
+(DRC, LVS, extraction, stage_power and the layout fault passed; stage_settle open at ss_cold only).
+The channel decks now integrate with gear: with the trapezoidal default the residue currents rang
+point to point and a stage whose input sat at a threshold took either branch with residues that
+did not agree (docs/failures.md); every pH run now settles at every corner. The whole of CI took
+2585 s (the plan's aim is 30 minutes, DR13).
 
-CI: `HOME=$(mktemp -d) bash .ci/run` in a fresh clone of main with the shared folder beside it,
-2026-12-23 01:44 to 02:02 UTC, exit 0 in 1073 s: 35 tests passed; `signoff run` SIGNOFF OPEN on
-both configurations (cadphlog: 12 of 30 spec items passed, the isq fault caught; cph_stage: DRC,
-LVS, extraction, stage_power and the layout fault passed, stage_settle open). Every figure of the
-table above came out the same in CI as in run S; its pH runs took 209 to 292 s on one thread.
-
-What is open and why is in signoff/pending; in short: the comparator's decision time, the
-squarer's law and matching, and the extracted stage's settling (the drawn stage's wiring adds
-25 to 90 fF on the storage, comparator and squarer nodes, which the circuits do not yet absorb),
-which also keeps the transfer row from settling at ss_cold and ff_hot and the pH-step row from
-meeting; and the parts not built yet (pipeline model and DNL, conversion control and its flow).
-Design notes: [channel](docs/design-notes.md), [front end](docs/design-notes-frontend.md),
+What is open and why is in signoff/pending; in short: the drawn comparator now decides in 64 to
+219 ns at tt once its gain nodes are drawn short, but not within 100 ns and not at +1 % at ss_cold;
+the squarer misses its law and matching; the redrawn copier settles the stage at tt and ff_hot but
+its held error still depends on the level (DR7). Across a threshold the two residues differ from
+4:1 by about 4 % (square_step, DR7), so the channel is fragile: the readout's third cut and a
+faster squarer cascode (each better on its own row) made two pH runs refuse in a CI run and were
+taken out again. transfer_step misses at ss_cold (9 LSB: the readout's 6 -> 10 step) and tt (4).
+The model with the extracted
+blocks' parameters still loses codes (missing_codes). Design notes:
+[channel](docs/design-notes.md), [front end](docs/design-notes-frontend.md),
 [signal path](docs/design-notes-signal.md), [decision](docs/design-notes-decide.md),
-[layout](docs/design-notes-layout.md); [failures](docs/failures.md); [design review](docs/review.md).
+[layout](docs/design-notes-layout.md), [model](docs/design-notes-model.md),
+[control](docs/design-notes-ctrl.md), [flow](docs/design-notes-flow.md);
+[failures](docs/failures.md); [design review](docs/review.md).
 
 ## Tools the project needs
 
 ngspice 45, Magic (the kit's device generators and extraction), netgen and KLayout (LVS and DRC,
-through signoff), the sky130A kit under `PDK_ROOT`, Python 3 with numpy (and gdstk, matplotlib
+through signoff), the sky130A kit under `PDK_ROOT`, the kit's stock OpenROAD flow (ORFS under
+`FLOW_HOME`, with openroad and yosys) for the conversion control (`make flow`), Icarus Verilog (iverilog, vvp: the model, the control benches, the replay), Python 3 with numpy (and gdstk, matplotlib
 and pytest, which `.ci/run` installs with pip), and **signoff**, the project's sign-off tool: it runs
 the benches at the corners of the locked limits (`signoff/cadphlog.limits.toml`, included by
 `signoff/cadphlog.toml`) and judges every figure; `signoff/cph_stage.toml` checks the drawn stage. Only a run that ends in **SIGNOFF PASS** is
@@ -106,6 +122,8 @@ signed off; while any row or part stands in `signoff/pending`, the verdict is at
     make channel     # the whole channel at typical: seven transistor-level runs, pH 4 to 10,
                      # in parallel; prints a table of pH against code, err_lsb and power_uw
     make test        # the tests: python3 -m pytest -q tests
+    make flow        # cph_ctrl through the stock OpenROAD flow at slow and fast (build/flow)
+    make plots       # the datasheet's plots from the last sign-off run
 
 `make tables` builds the gm/ID tables (build/tables/) the size comments cite; `make layout` draws
 the stage and its cells into build/gds/; `.ci/run` does
@@ -114,5 +132,7 @@ everything CI does (install, tables, tests, `signoff run` on each configuration,
 ## Layout of the repository
 
 cells/ (one subcircuit a file), layout/ (the drawing script), models/ (ISFET, REFET bench models), benches/ (ngspice decks),
-python/cadphlog/ (code extraction, linearity, power, tables, the transfer bench), tests/ (pytest,
-cases/, faults/), signoff/ (configuration, locked limits copy, pending), docs/.
+rtl/ (cph_ctrl, the pipeline model), tb/ (Icarus benches), flow/ (the OpenROAD flow script),
+python/cadphlog/ (code extraction, linearity, power, tables, the transfer, dnl, ctrl and replay
+benches, the model's block runs), tests/ (pytest, cases/, faults/), signoff/ (configurations,
+locked limits copy, pending), docs/ (datasheet, notes, plots).

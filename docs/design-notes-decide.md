@@ -295,3 +295,306 @@ Earlier cuts:
 
 - Clock generator with 18-cell chains: gap 5.29 ns at ff_hot (limit 5 ns, too little margin).
   Fix: 22 cells a chain.
+
+## Why the drawn comparator is slow (2026-12-23, by hand, schematic with extracted node loads)
+
+benches/decide.sp at tt on cells/cph_comparator.spice with a capacitor to VSS added on one node at
+a time, each the total that Magic extracts on that node of build/gds/cph_comparator.gds (runs/cmp,
+ngspice by hand; delays +1 % / -1 % of IL, then of IH, in ns):
+
+| added | IL +1 % | IL -1 % | IH +1 % | IH -1 % |
+|---|---|---|---|---|
+| none (schematic) | 56.7 | 49.4 | 29.5 | 26.4 |
+| G 46 fF | 132.3 | 268.8 | 69.7 | 145.5 |
+| Z 29 fF | 224.7 | 57.8 | 114.1 | 31.2 |
+| S 58 fF | 72.1 | 49.1 | 32.1 | 50.8 |
+| IIN 30 fF | 75.2 | 61.5 | 38.9 | 32.6 |
+| PD 98 fF, PC 60 fF (each alone) | 56.7 | 49.4 | 29.4 | 26.4 |
+| all nine nodes' totals | 407.0 | 367.0 | 201.0 | 187.3 |
+| all nine, XB1 and XB2 W 2 (twice the sink) | 240.2 | 198.2 | 122.2 | 101.6 |
+| all nine, XB1 and XB2 W 4 (four times) | 159.9 | 121.7 | 97.3 | 63.8 |
+
+With every node's extracted load the schematic is as slow as the extracted cell (270 to 680 ns).
+The two gain nodes decide it: G (XA1 against the XB1 sink) and Z (XA2 against XB2), each pulled
+one way by a small NBI-biased sink (W/L 1/4; its current was not measured here); in the drawing
+they carry 46 and 29 fF. The mirror nodes PD and PC do not matter. So the comparator needs G and Z short and
+local (a few fF), or gain stages whose pull-down follows the signal (class AB) at the same quiescent
+current: the comparator draws 2.0 uW (IL) and 3.9 uW (IH) now (2.4 / 4.8 uW with the sinks
+doubled, 4.1 / 7.6 uW with them four times, which still leaves IL at 160 ns), and the stage has
+2 uW of its 33 uW left. Not changed in the cell: more sink current alone does not reach 100 ns
+within the power budget.
+
+## Fourth attempt: drawn short, two-unit sinks (2026-12-23)
+
+Layout (layout/cph_layout.py, cph_comparator): the gain stages (XN1, XB1, XB2, XSW, XI1N, XA1,
+XA2, XI1P, XP1) sit at the left end of their rows, one above the other, and their inner nets G, Z,
+S, NS and NBI are `local`: each has a met4 trunk just right of its pins instead of at the cell's
+right side. G's track comes first and IIN's and S's last in every channel (`rank`), so G's track
+never runs beside IIN's. Extracted (`signoff extract signoff/cph_stage.toml cph_comparator`, node
+totals and the couplings that act as Miller capacitance on inverter 1 and the output inverter):
+
+| drawing | G | Z | S | IIN | G-IIN | G-S | Z-OUT |
+|---|---|---|---|---|---|---|---|
+| before (every multi-row net at the right side) | 46.2 fF | 29.5 fF | 58.0 fF | 29.7 fF | 9.48 fF | 0.17 fF | 12.6 fF |
+| gain stages at the left, local trunks | 11.4 | 13.1 | 10.0 | 34.7 | 0.94 | 1.27 | 3.82 |
+| and G first, IIN and S last (cell now) | 11.1 | 14.5 | 10.0 | 44.6 | 0.68 | 1.28 | 4.42 |
+
+The couplings decide it: in the +1 % IL case IIN stays flat while G rises at about 2.7 V/us, i.e.
+inverter 1 integrates the 3 nA difference on about 1.1 fF of G-IIN and G-S capacitance (S follows
+IIN through the 200 kohm), and its own overlap (XA1 W 1 instead of 2) does not matter: on the
+extracted netlist by hand (runs/cmp2, decide.sp at tt), removing the G-IIN and G-S couplings alone
+takes the +1 % IL case from 233 to 149 ns, XA1 at W 1 leaves it at 237 ns, and removing every
+wiring capacitance gives the schematic's 57 ns. A VSS/VDD shield track beside G (quiet) made the
+channels taller and the stubs longer: G 16.6 fF, 249 ns (dropped). A trunk moved away from other
+nets' stubs lengthened G's track beside IIN: 2.6 fF, 353 ns (dropped).
+
+Circuit: XB1 and XB2 are two NBI units each (W/L 1/4, nf 2), so G and Z fall twice as fast; the
+comparators draw 1.26 uA (IL) and 2.49 uA (IH) at tt, 2.3 and 4.5 uW.
+
+Decide bench, extracted (`signoff sim signoff/cadphlog.toml decide --corner C --out runs/v_dec_C`),
+delays in ns (+1 % IL, -1 % IL, +1 % IH, -1 % IH):
+
+| corner | before | now |
+|---|---|---|
+| tt | 407 / 367 / 201 / 187 (no decision within 1 us at +1 % IL in CI) | 219 / 129 / 105 / 64 |
+| ss_cold | no decision (+1 %) | no decision (+1 % IL and IH) / 136 / 68 |
+| ff_hot | 270 .. 680 | 162 / 123 / 84 / 63 |
+
+The end-of-window checks fail at every corner (IH: the output is not at its rail at the end of a
+window), so the row still prints 1000. ss_cold, +1 %: G sits at 5 mV in the far-low state (P1
+sinks 150 nA with 0.66 V of VSG from S at 0.67 V), XB1 is in triode there, and G leaves the rail
+only as IIN drifts down with the 3 nA (runs/lay1/d_ss_cold, waveform of G, Z, S, IIN).
+
+Variants on the schematic (runs/cmp3, `decide` by hand with the comparator swapped; delays as above):
+
+| variant | ss_cold | tt | ff_hot |
+|---|---|---|---|
+| two-unit sinks (cell now) | 248 / 42 / 264 / 24 | not run | not run |
+| XA1, XA2 pfet_01v8_lvt | 47 / 380 / 25 / 257 | 56 / none / 28 / 725 | 60 / none / 33 / none |
+| lvt XA1, XA2 and native N1 (nfet_03v3_nvt 1/0.9) | 53 / 22 / 27 / 14 | 62 / 25 / 31 / 16 | none / 31 / 37 / 23 |
+| lvt XA1, native N1, XA2 pfet_01v8 | 26 / 57 / 16 / 30 | none | none |
+| lvt XA1, XA2 at W/L 0.5/1 | 54 / 210 / 31 / 124 | 49 / 536 / 27 / 254 | 57 / none / 36 / none |
+| lvt XA1, XA2 at W/L 0.42/2 | 75 / 97 / 76 / 53 | 60 / 290 / 37 / 136 | 65 / none / 33 / 384 |
+| the same, N1 and P1 bodies on S | 113 / 186 / 59 / 78 | 61 / 193 / 37 / 84 | 50 / none / 27 / none |
+
+With lvt inverters IIN rests higher, G's far-low state stays off the rail and +1 % is fast at
+every corner, but in the far-high state N1 (VGS about 0.66 V with its body effect at 300 nA) puts
+G within 0.1 V of VDD, XA1 is in triode, and -1 % is slow or never decides; a native N1 narrows
+the dead zone so much that at ff_hot the trip lies outside it. The stack the far states need,
+VSD(sat) of XA1 + VGS(N1) and VSG(P1) at the far currents + VDS(sat) of XB1, is about 1.66 V at
+ss_cold, more than the 1.62 V supply: the followers that carry the whole far current do not fit.
+Not changed in the cell. Next: followers that carry only a bounded part of the far current (a
+clamp on G within the dead zone's edges), or a comparator whose feedback is released at the start
+of each sample.
+
+## Fifth attempt: wider inverter-1 device, PD shielded in the drawing (2026-12-23)
+
+Not taken into the cell on main (the channel, copier and dnl runs of this session were made on
+the fourth attempt's cell, and at ff_hot this variant's -1 % case falls into a limit cycle where
+the fourth attempt's settles; the ss_cold gain is recorded here for the next pass). The variant:
+XA1 W/L 4/0.5 (was 2/1, same gate area), and in the drawing PD is `quiet` (VSS and
+VDD tracks beside it in every channel) and XMPC1 sits between the output inverter and the PD
+mirror devices. Z is no longer a logic net: its tracks run with the analog nets, away from OUT's
+(Z-OUT 4.42 -> 2.41 fF). Extracted node totals and couplings (`signoff extract signoff/cph_stage.toml
+cph_comparator`, runs/ext0 before, runs/ext4 now):
+
+| drawing | G | Z | IIN | PD | G-IIN | G-S | Z-OUT | IIN-PD | OUT-PD | IIN-PCA |
+|---|---|---|---|---|---|---|---|---|---|---|
+| fourth attempt | 11.1 fF | 14.5 | 44.6 | 90.2 | 0.68 | 1.28 | 4.42 | 15.5 | 1.34 | 0.16 |
+| now | 11.5 | 13.1 | 42.0 | 98.7 | 0.56 | 1.43 | 2.41 | 0.36 | 2.28 | 11.8 |
+
+Decide bench, extracted, `signoff sim signoff/cadphlog.toml decide --corner C --out
+runs/f_dec_C`; delays in ns (+1 % IL, -1 % IL, +1 % IH, -1 % IH); power at tt 2.27 uW (IL) and 4.52
+uW (IH), unchanged:
+
+| corner | fourth attempt | now | end-of-window states (IL / IH) | row |
+|---|---|---|---|---|
+| tt | 219 / 129 / 105 / 64 | 168 / 183 / 82 / 82 | ok / fail | 1000 |
+| ss_cold | none / 136 / none / 68 | 457 / 188 / 420 / 83 | ok / ok | 457 |
+| ff_hot | 162 / 123 / 84 / 63 | 117 / 184 / 61 / 84 | fail / fail | 1000 |
+
+The ss_cold +1 % cases decide now: IIN rests at 0.64 V there (0.56 V with XA1 2/1), so G's low
+state (P1 at the far current) sits at 0.02 V but the edge of the dead zone at 3 nA sits near
+0.17 V, where XB1 has gain again. The ss_cold row figure (457 ns) is not met and not robust: the
+same extracted netlist in a hand deck (runs/h/fin.ss_cold, the bench with G, Z and IIN saved)
+ends window 7 of IH with G at 0.62 V and OUT low (signoff's run ends it high).
+
+`signoff sim signoff/cadphlog.toml offset --corner tt --samples 30 -j 2 --out runs/f_off`: met,
+mean +- 3 sigma -5.40 to +5.96 % of IL (sigma 1.89 %), IH sigma 0.96 %; lag (hysteresis and
+decision time) at most 0.51 % (IL) and 0.52 % (IH). No mismatch (offset bench by hand on the
+extracted cell, runs/h/ofin.C): trip -0.50 % (IL) and -0.38 % (IH) at ff_hot, +0.37 % and +0.09 % at
+ss_cold; the fourth attempt's cell gave -0.14 % and -0.07 % at ff_hot. The higher IIN brings the lvt
+P1's edge up to inverter 2's threshold at ff_hot, so the -1 % cases there keep only about 0.5 % of
+overdrive. With XA2 at 2/0.5 (run f2) the ff_hot trip is -0.10 % / -0.25 %, but the decide bench
+still fails there (table below).
+
+Stage bench with this comparator (`signoff sim signoff/cph_stage.toml stage --corner tt --out
+runs/f_stage_tt`, extracted): stage_settle 9.90 % (9.97 % before), stage_power 29.4 uW.
+
+### What the waveforms show (hand decks on the extracted cell, runs/h, decide_w.sp = the decide
+bench with G, Z, IIN and OUT of both comparators written out)
+
+- Travel of G, limited by Miller coupling: after the +1 % step G rises at 2.8 to 4.5 mV/ns
+  whatever inverter 1's current (a third XB1 unit, run x3: no change), i.e. the 3 nA charges
+  0.7 to 1.1 fF of coupling from G to IIN and S; G must travel 0.55 to 0.7 V from its far state to
+  Z's threshold (tt: 0.44 -> 1.0 V up, 1.52 -> 0.75 V down). Inverter 2 adds 50 to 60 ns: Z moves
+  only as fast as G's overdrive past XA2's threshold grows.
+- IIN undershoot at far -> near steps: at tt, 0.5 x -> 0.99 x pulls IIN 20 mV below its rest while
+  P1 still carries the far current; the 3 nA then needs about 400 ns to bring it back (about 60 fF on
+  IIN), so G first runs the wrong way and OUT goes wrong (window 5 of variant A, below).
+- Reference copy kicked by OUT: with a 0 V probe in the mirror's output (run v10p) the copy reads
+  294 nA (of 300) 100 ns after OUT rises and 308 nA after it falls, 307 nA right after a far step
+  (IIN's kick), and recovers over about 1 us: 2 mV on PD (about 2 pF of gate) is 2 % of the copy.
+  Removing the OUT-PD coupling alone (run x8) made it worse (more limit cycles at tt and ff_hot):
+  the kick acts as hysteresis.
+- ff_hot, -1 %: a limit cycle of about 400 ns (window 3: G swings 0.9 to 1.67 V, IIN 1.155 to 1.213
+  V). The lvt P1's edge at 3 nA is only 0.08 V below S at ff_hot (0.32 V at tt, 0.47 V at ss_cold),
+  so the dead zone is 0.49 V there and its lower edge lies at Z's threshold.
+
+Follower edges (G - S where a follower carries 3 nA, DC sweeps, runs/dz; ss_cold / tt / ff_hot):
+N1 nfet_01v8_lvt 0.5/1 +0.49 / +0.44 / +0.41; P1 pfet_01v8_lvt 1/0.5 body VDD -0.47 / -0.32 /
+-0.08; the same with body at S -0.28 / -0.11 / +0.11; nfet_03v3_nvt 1/0.9 0.00 / -0.07 / -0.11;
+pfet_01v8 1/0.5 (tt, ff_hot) -0.85 / -0.74. The lvt pfet's edge moves 0.39 V over the corners,
+the lvt nfet's 0.08 V: the dead zone's width and centre follow P1.
+
+### Variants (hand decks, extracted netlists with device lines replaced; runs/h)
+
+Wiring as extracted from the drawing of the time; "states" is the bench's end-of-window check.
+
+| run | change from the fourth attempt | corner: delays (ns) | states |
+|---|---|---|---|
+| v1 | N1 lvt 2/0.5, P1 lvt 4/0.5, XA1 4/0.5 | tt 207 / 210 / 97 / 93; ss_cold 514 / 229 / 600 / 100 | ok at both |
+| v3 | v1, XA2 2/2 | tt 192 / 348 / 98 / 149 | fail |
+| v2 | N1 1/0.5, P1 2/0.5, XA1 4/0.5, XA2 2/2 | tt 186 / 322 / 96 / 140 | fail |
+| v5 | v1 without the shunt (XSW, XB2S) | tt IL +1 % no decision | fail |
+| v6 | v1, XA2 1/1 | tt 181 / 260 / 89 / 111 | IH fail |
+| v8 | v6, Z-OUT 0.4 fF | tt 157 / 260 / 77 / 110 | fail |
+| v9 | v8, G-S 0.2 fF, G-IIN 0.1 fF | tt 133 / 182 / 66 / 85 | fail (IL window 5 wrong) |
+| v11 | v6, IIN-PD 0.5 fF | tt 174 / 253 / 86 / 108 | IH fail |
+| x2 | v6 cell drawn, PD quiet (variant A) | tt 167 / 270 / 83 / 113; ss_cold 364 / 288 / 357 / 118; ff_hot 110 / none / 59 / 117 | tt IL window 5 wrong; ss_cold ok; ff_hot trip beyond -1 % |
+| x3 | x2, a third XB1 unit | tt 168 / 269 / 82 / 103 (2.55 / 5.08 uW) | fail |
+| x5 | x2, P1 back to 1/0.5 | ss_cold 466 / 296 / 433 / 117; ff_hot 111 / 299 / 60 / 111 | ss_cold ok; ff_hot fail |
+| x6 | fourth-attempt cell, drawing as now | tt 198 / 128 / 97 / 64; ss_cold none / 144 / 946 / 69; ff_hot 143 / 120 / 74 / 60 | fail |
+| x7 | XA1 4/0.5 (the cell now) | as the signoff runs above | |
+| x8 | x7, OUT-PD 0.1 fF | tt 168 / 177 / 82 / 81; ff_hot 116 / 172 / 60 / 80 | fail (more limit cycles) |
+| f2 | cell now, XA2 2/0.5 | ss_cold 486 / 189 / 445 / 82; ff_hot 128 / 175 / 68 / 79 | fail |
+
+Wider followers (v1) decide at every corner and hold every end state at tt and ss_cold on the old
+drawing, but drawn (x2) the tt and ff_hot states fail, and the wider lvt P1 moves the ff_hot trip
+beyond -1 %. Of these, XA1 4/0.5 with PD quiet was the one carried to the figures above: it makes ss_cold decide and does not move the trip.
+
+### Not met: row `decision`
+
+Best figure: 457 ns at ss_cold (row), 183 ns at tt and 184 ns at ff_hot with end states failing
+(row prints 1000). Causes, in order of weight: the Miller-limited travel of G across the
+followers' dead zone (0.55 to 0.7 V at 3 to 4.5 mV/ns), the IIN undershoot after a far step, the
+reference copy's 2 % kicks from OUT through PD, and at ff_hot a limit cycle at the lvt P1's edge.
+Reaching 100 ns needs G's travel under about 0.3 V at every corner: a dead zone narrowed by a
+level shift between N1's and P1's gates, made of a pfet_01v8_lvt device so that it follows P1's
+0.39 V spread (worked out on paper, not built), with inverter 2's threshold at the zone's centre
+about 0.3 V above IIN, which a pfet_01v8 inverter of inverter 1's type cannot give (its VSG at
+3 nA is already 0.85 V at tt). Not built in this attempt.
+
+## Sixth attempt: level-shifted follower gates, a replica reference, a differential second stage (2026-12-23)
+
+Not taken into the cell: every variant below still fails the decide bench's end-of-window checks,
+so the row prints 1000 as before, and each draws more power. The cell and the drawing stay the
+fourth attempt's. Method: hand decks (runs/h6, not in git) made from signoff's own decide run deck
+of each corner (runs/base_C, `signoff sim signoff/cadphlog.toml decide --corner C --out runs/base_C`),
+with the comparator replaced by the **extracted** netlist of the fourth attempt (runs/base_tt/netlists)
+in which device lines are changed and the new nodes carry estimated wiring (GP 5 fF, and 0.5 fF to
+S; GR 8 fF, SR 8 fF, GPR 5 fF, T 5 fF, ZD 5 fF, Z 3 fF, Z2 5 fF). The unchanged netlist gives in that
+deck the signoff figures to 0.5 ns (219 / 129 / 105 / 64 ns at tt). Delays as before (+1 % IL,
+-1 % IL, +1 % IH, -1 % IH, ns).
+
+Baseline today (fourth attempt, extracted, signoff runs runs/base_tt, runs/base_ss_cold,
+runs/base_ff_hot): tt 219 / 129 / 105 / 64, ss_cold none / 136 / none / 68, ff_hot 162 / 123 / 84 / 63;
+the states fail at every corner; 2.27 / 4.51 uW at tt.
+
+### 1. Level shift between G and P1's gate (runs/h6/A1, B1)
+
+P1's gate moves to a node GP one pfet_01v8_lvt diode (XX, source G, gate and drain GP) below G;
+inverter 1's sink (XB1) now pulls on GP, so XA1's current runs XA1 -> G -> XX -> GP -> XB1. P1's
+edge (where it carries 1 % of Iref) moves up by VSG(XX at Iref) - VSG(P1 at 1 %), a difference of
+two lvt pfets at two densities, so it no longer follows the lvt pfet's 0.39 V corner spread.
+
+- A1 (XX 1/0.5, bodies at VDD, rest as the fourth attempt): dead zone 0.23 V at tt (G 1.026 to 1.258,
+  IIN 0.805 V) and 0.17 V at ff_hot (was 0.76 and 0.49 V), but at ss_cold P1 cannot sink the
+  far-low current (G 0.60 V, GP near VSS): IIN leaves the loop (0.685 V against 0.565 V), no
+  decision at any case.
+- B1 (P1 2/0.5 with body at S, XX 2/0.5 with body at G, XA1 4/0.5): IIN held within 4 mV in every
+  state at every corner. Edges at the end of the +-1 % windows (IL):
+
+| corner | IIN (V) | P1 edge (G, V) | N1 edge (G, V) | zone width | centre - IIN |
+|---|---|---|---|---|---|
+| ss_cold | 0.650 | 0.886 | 1.126 | 0.24 V | 0.356 V |
+| tt | 0.901 | 1.170 | 1.350 | 0.18 V | 0.359 V |
+| ff_hot | 1.185 | 1.499 | 1.595 | 0.10 V | 0.362 V |
+
+The zone's centre sits a constant 0.36 V above IIN at every corner, but its width falls to 0.10 V
+at ff_hot, and inverter 2 (pfet_01v8 0.5/0.5 against two NBI units) never switches: its threshold
+lies below the zone at every corner. A pfet_01v8_lvt inverter at one density (table values: it
+needs 120 / 250 / 400 nA/sq at ss_cold / tt / ff_hot to trip at the centre) misses the centre by
+-0.07 to +0.03 V, against 0.05 V of half-width at ff_hot: not built.
+
+### 2. Replica reference and a differential second stage (runs/h6/C1, D1, D2)
+
+B1's loop, and in place of inverter 2: a half-scale replica of the loop with no input current
+(XA1R pfet_01v8 2/0.5, XXR pfet_01v8_lvt 1/0.5, XB1R one NBI unit, XN1R nfet_01v8_lvt 1/0.5, XP1R
+pfet_01v8_lvt 2/0.5, its own node SR), whose G (GR) rests where its two followers carry equal
+current, i.e. at the zone's centre; an nfet_01v8_lvt pair 2/0.5 (G against GR) on a tail of NBI
+units, pfet_01v8 1/0.5 mirror load, a pfet_01v8 1/0.5 common-source stage (Z2, sink one NBI unit)
+that takes the shunt (XSW, XB2S) and the output inverter. C1 (pair output straight into the output
+inverter) left Z at 0.46 to 0.72 V, the pair's tail node (7.7 uW at tt): the second stage fixed it.
+
+| run | corner | delays | states | power IL / IH (uW) |
+|---|---|---|---|---|
+| D1 (tail 2 units) | tt | 187 / 163 / 90 / 83 | fail | 3.08 / 6.13 |
+| D1 | ss_cold | 208 / 174 / 100 / 88 | fail | 2.73 / 5.44 |
+| D2 (tail 4 units, stage 2 W 2) | tt | 184 / 127 / 89 / 64 | fail | 3.63 / 7.22 |
+
+GR lands on the centre (1.276 V at tt against 1.26 V from B1's edges; 1.027 V at ss_cold) and the
+trips are right at tt and ss_cold. What the waveforms show (D1 and D2 at tt, G, GR, IIN, Z, OUT):
+- +1 % IL from 0.5 x: G crosses GR 90 to 104 ns after the step, then the pair needs 80 ns more:
+  G approaches the N1 edge only asymptotically and ends 67 mV above GR, so the pair is never fully
+  switched (Z 0.73 V at 90 ns, 1.04 V at 150 ns). G's travel from the far-low state to the centre
+  is 0.32 V (0.19 V of it between P1 at the far current and P1 at 1 %), at 2 to 6 mV/ns.
+- 0.5 x -> 0.99 x of IH (window 5): P1 keeps sinking the far current for about 4 ns after the 2 ns
+  step and IIN falls 26 mV below its rest (about 1.2 fC on IIN, what 6 nA brings back in 200 ns);
+  inverter 1 turns that into G 20 mV past GR at 70 ns, OUT turns wrong at 115 ns, and each output
+  edge kicks IIN by about 7 mV, so the comparator cycles for the whole window (period about 60 ns).
+- GR is not stiff: it moves by up to 40 mV after far steps (kicks through NBI, which it shares with
+  the main sinks, and VDD) and recovers only through the replica followers' sub-nA currents.
+
+### 3. GR held by a capacitor; followers without Rs (runs/h6/E1, E2)
+
+E1: D2 with 60 fF on GR (to be drawn as a gate capacitor). GR now moves by 10 mV at most.
+E2: E1 with the two 100 kohm followers' source resistors removed.
+
+| run | corner | delays | states | power IL / IH (uW) |
+|---|---|---|---|---|
+| E1 | tt | 183 / 125 / 87 / 63 | fail (IH window 5 as in D2) | 3.63 / 7.22 |
+| E1 | ss_cold | 205 / 134 / 101 / 66 | fail (IL window 7, 2 x -> 1.01 x, ends low: G 0.963 V against GR 1.028 V after 1 us; IH window 7 still low 100 ns after its step) | 3.21 / 6.40 |
+| E1 | ff_hot | 162 / 116 / 81 / 60 | fail (IL window 7 ends low: G 1.552 V, GR 1.557 V; windows 5 cycle) | 4.05 / 8.04 |
+| E2 | tt | 203 / 141 / 104 / 73 | IL ok, IH fail (window 7 cycles) | 3.63 / 7.22 |
+
+At ff_hot the zone is 0.10 V wide and the N1 edge at +1 % lies only 5 mV above GR, so the +1 %
+case after 2 x ends on the wrong side. Without Rs the IL end states hold at tt but every case is
+10 to 20 % slower.
+
+### Not met: row decision (after the sixth attempt)
+
+Best figure: unchanged, the fourth attempt in the cell (the row prints 1000 at every corner;
+219 / 129 / 105 / 64 ns at tt). What the sixth attempt settles:
+- The level shift works as planned for the zone's centre (0.36 V above IIN, flat over the corners)
+  and, with P1 at 2/0.5 on its own well, for the ss_cold headroom; a replica of the loop is a
+  reference that finds that centre. Neither speeds the +1 % IL case much: after a far step G still
+  travels about 0.3 V at 3 nA through an estimated 2 to 3 fF of Miller capacitance (extracted wiring G-S 1.3 fF and G-IIN
+  0.7 fF, XA1's overlap, the followers' Cgs), about 90 ns, before any second stage acts.
+- A far step with no change of sign leaves a charge on IIN (the far current times the follower's
+  turn-off time, about 1 fC for a 2 ns step) equal to 1 % of the reference integrated for 150 to
+  300 ns; any comparator that integrates the net current on the loop's Miller capacitance cannot
+  tell it from a decision within 100 ns. This, not the threshold, is what fails the end states.
+- What would be needed (not built): a loop whose follower turns off within the input's own 2 ns
+  edge (G's slew then about 100 mV/ns, i.e. a class-AB inverter 1 with microamps on demand), or a
+  comparator whose feedback is released at each sample start (SMP at the cell, a port change).

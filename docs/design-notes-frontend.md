@@ -229,6 +229,135 @@ settling to 0.27 % after pH 9 -> 10 and 5 -> 4: 1057 / 779 ns (tt), 1587 / 1141 
   is several sigma of the helper pairs' offset (W/L 4/0.5, about 3 mV nfet, 5.5 mV pfet), and a
   boost that came on at the operating point would add transconductance at GO, not a DC error.
 
+### Third cut: a 3.2 uA tail (DR16, R2-1) - tried, not in the cell
+
+This cut was taken into the channel on 2026-12-23 and taken out again the same day: in the
+clean-clone CI run of 15:53 UTC (commit 21f9dac, together with the squarer's PY at 1.5 PD) the
+transfer bench refused pH 4 at ss_cold (codes 33 .. 35) and pH 5 at ff_hot (94 .. 96), where a
+stage's input sat at a threshold (the residue step across thresholds, square_step and DR7). The
+cell is the second cut; the readout_step bench keeps the 6 -> 10 step, gear and the cph_isq
+include of this pass. With the second cut, readout_step at ss_cold gives 4 -> 10 -3.3 %,
+6 -> 10 -10.2 %, 10 -> 4 -0.38 % (`make readout-step CORNER=ss_cold`, 2026-12-23).
+
+
+What was left (second cut, exploratory deck `runs/x`, readout into a pfet diode, gear integration,
+I_OUT at 3.69 us, 740 ns after the step, against its value at 6.9 us; schematic):
+
+| Corner | 4 -> 10 | 5 -> 10 | 6 -> 10 | 10 -> 4 |
+|---|---|---|---|---|
+| tt | +4.07 % | +0.29 % | -2.22 % | +0.09 % |
+| ss_cold | -3.72 % | -7.45 % | -10.42 % | -0.04 % |
+| ff_hot | +2.69 % | - | +0.88 % | +0.02 % |
+
+After the boost has brought GO within its dead zone, ISD still has to fall the part of its travel
+that CB did not give it, and that part moves at the minority current. In the closed loop
+(integrator gm_OTA / (s CC) into the ISD node, with CB across MCI) the characteristic equation is
+(CB + C_ISD) s^2 + (gm_MCI + w_u CB) s + w_u gm_MCI = 0, w_u = gm_OTA / CC; at ss_cold, pH 10
+(gm_MCI = 14.5 nA / 29 mV = 0.5 uS, CB 0.25 pF, C_ISD 57 fF, w_u = 2 pi 0.6 MHz) its roots are a
+complex pair with a real part of 2.4e6 /s: about 425 ns, against 740 ns. Doubling the minority
+current doubles gm_MCI and takes it to about 320 ns; 1 LSB of I_OUT is 4.4 % of I_IS (the fourth
+root), so the first sample needs I_IS within about 8 %.
+
+The changes:
+- Tail from five to nine NB legs: the pair's tail is 3.2 uA (3.6 uA out of SRC with MVC's 400 nA),
+  so the minority current is 29 nA at ss_cold, pH 10 (14.5 nA before). MCR and MCI W/L 4/0.5 and
+  the diodes PR, PI W/L 6/1 keep the second cut's current density; the copies PRC, PIC stay W/L
+  3/1, so each square root sees half the branch current, the range it had before. The ISFET bench
+  model's majority current at pH 4 and 10 doubles: gm/ID 23.4 /V at 3.2 uA against 24.0 at 1.6 uA
+  (dc sweep of the model, tt 27 C, VDS 0.3 V, `runs/isf`); the readout law improved (below).
+- MVC W/L 1/4 to 1/6: with the 3.2 uA pair the drains sat about 30 mV lower, and after 10 -> 4 at
+  ss_cold ISD dipped to 0.36 V, where the up boost's nfet pair had no headroom: GC crept up on the
+  OTA's own 400 nA and the first sample was +3.3 % off. With L 6 the drains sit as before and
+  10 -> 4 is -0.05 %.
+- CB 11 x 11 to 11.75 x 11.75 um, from the sweep below (the worst first sample of tt 4 -> 10, too
+  little coupling, against ss_cold 6 -> 10, too much).
+
+Sweep (same deck; tail legs : CB side : CC side; I_OUT error at 740 ns, 4 -> 10 / 6 -> 10):
+
+| Variant | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 5 : 8 : 20 | +22.6 / +5.6 % | +10.7 / +1.1 % | |
+| 5 : 11 : 20 (second cut) | +4.1 / -2.2 % | -3.7 / -10.4 % | +2.7 / +0.9 % |
+| 5 : 14 : 20 | -5.3 / -8.1 % | -14.1 / -17.1 % | |
+| 5 : 11 : 14 (w_u x 2) | | -4.2 / -10.5 % | |
+| 7 : 11 : 20 | +6.1 / +0.4 % | +0.0 / -6.0 % | +1.4 / +0.7 % |
+| 9 : 11 : 20 | +5.8 / +1.4 % | +4.2 / -2.2 % (10 -> 4 +1.2 %) | |
+| 9 : 12 : 20 | +4.1 / +0.5 % | +0.8 / -4.4 % (10 -> 4 +3.3 %) | +0.8 / +0.5 % |
+| 9 : 11.75 : 20, MVC L 6 (chosen) | +4.37 / +0.69 % | +1.37 / -4.01 % | +0.73 / +0.44 % |
+| 9 : 12.5 : 20, MVC L 6 | +2.6 / -0.2 % | -1.0 / -5.6 % | |
+
+Every CB leaves 4 -> 10 and 6 -> 10 3.7 to 5.6 % apart: CB gives ISD a fixed share of GC's fall,
+and the share each step needs differs. The chosen cell, all four steps (5 -> 10: +2.17 / -1.50 /
++0.55 %; 10 -> 4: +0.14 / -0.04 / +0.01 % at tt / ss_cold / ff_hot).
+
+Looked at (ss_cold, 6 -> 10, the worst case; ISD, RFD, GC, GO, PI, S1O, MCI's and the ISFET's
+currents): ISD is within 15 mV of RFD at the held edge and MCI's current within 4 % of its final
+value (1 % of I_OUT), yet I_OUT is 4 % low: what is left at 740 ns is now the ISFET side's square
+roots coming down to the new minority current (the node S1C at 14.5 nA: the half copy), not the
+clamp. Full copies into sqrt1 (PRC, PIC W/L 6/1: A1 up to 570 nA, loop devices at IC 0.03 to
+0.04) double that node's current: 4 -> 10 / 6 -> 10 +4.18 / +0.81 % (tt), +2.52 / -3.18 %
+(ss_cold), +0.64 / +0.41 % (ff_hot), for 2.4 uA more at tt; not taken (0.8 % at the worst case,
+and the loops' law unmeasured at that current).
+
+Tried and dropped in this cut (same deck):
+- A capacitor from RFD to ISD (CR, MIM 6 to 12 um), to let the REFET's majority current carry
+  ISD down with RFD: it shorts the clamp's input at high frequency; 10 -> 4 went 42 % off at tt.
+- A capacitor from SRC to ISD (CS, MIM 4 and 6 um), a share of ISD's fall in proportion to the
+  step: less coupling where more was needed, +11 to +17 % at 4 -> 10.
+- The down boost's copy x10 instead of x5: tt 4 -> 10 +3.75 % (from +4.37), ss_cold unchanged
+  (-3.99 % at 6 -> 10); not taken.
+
+### Results (third cut)
+
+Runs of 2026-12-23, cells/cph_readout.spice of this cut (schematic readout, bias and clock
+generator; stage extracted):
+
+Row `clamp_pm` (`signoff sim signoff/cadphlog.toml clamp --corner C --out runs/so_clamp_C`):
+
+| Corner | pm_deg pH 4 / 7 / 10 | ugf pH 4 / 10 | gain at 1 Hz | ISD - RFD (op) |
+|---|---|---|---|---|
+| tt | **87.2** / 90.7 / 91.4 | 1.02 / 0.93 MHz | 34.6 .. 35.2 dB | -1.6 .. +6.8 mV |
+| ss_cold | **88.2** / 91.7 / 92.5 | 0.74 / 0.63 MHz | 31.7 .. 35.2 dB | -6.9 .. +2.3 mV |
+| ff_hot | **87.2** / 89.7 / 88.9 | 1.39 / 1.28 MHz | 34.6 .. 35.0 dB | +3.5 .. +11.8 mV |
+
+Own check readout_law (`make readout-law CORNER=C`; I_OUT in nA):
+
+| Corner | pH 4 | 7 | 10 | margin lo / hi (codes) | law err | readout supply |
+|---|---|---|---|---|---|---|
+| tt | 173.1 | 409.8 | 953.2 | 50.6 / 47.8 | 1.06 LSB (1.26 before) | 15.13 uA (13.50) |
+| ss_cold | 119.0 | 317.2 | 822.8 | 16.0 / 61.3 | 1.43 LSB (1.69) | 11.62 uA (10.34) |
+| ff_hot | 273.1 | 560.9 | 1142.5 | 92.7 / 31.1 | 0.81 LSB (0.96) | 20.46 uA (18.25) |
+
+Readout power at tt: 27.2 uW (budget 40 uW).
+
+Row transfer_step through the channel, by hand with the extracted stage (the netlist of
+`signoff extract signoff/cph_stage.toml cph_stage --to runs/ext` ahead of the leaf cells, the
+header of channel.own_header; `python3 -m cadphlog.transfer --signoff --jobs 2 --ph 10 4 5 6 7 8 9`
+with SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD set to them; the pH order
+leaves out the model check, a third process), runs `runs/tr_C`:
+
+| Corner | codes pH 4 .. 10 | first code after the step (settled code of the far end) | step_err_lsb | err_lsb | power |
+|---|---|---|---|---|---|
+| tt | (56 .. 58), 81, 108, 134, 160, 185, 210 | 4: 214 (210), 5: 212, 6: 211; 7: 57 (56 .. 58), 8: 57, 9: 56, 10: 57 | no figure (pH 4 refused: codes 56, 56, 56, 56, 57, 58, 57; by hand 4 LSB, at 4 -> 10) | - | 247.5 uW |
+| ss_cold | 34, 62, 89, 121, 150, 180, 207 | 4: 209 (207), 5: 204, 6: 202; 7: 33 (34), 8: 35, 9: 35, 10: 34 | **5** (9 before) | 2.67 (pH 6) | 175.1 uW |
+| ff_hot | 74, 94, 118, 138, 160, 183, 203 | 4: 204 (203), 5: 203, 6: 203; 7: 74 (74), 8: 74, 9: 74, 10: 76 | **2, met** (3 before) | 1.5 (pH 5) | 348.8 uW |
+
+At tt the pH 4 run's codes move between 56 and 58 before the step (the stage 3 input at its IL
+threshold, as in the sign-off pending list); the step figures by hand use that spread. Every run's
+cph_ctrl replay matched (0 mismatches).
+
+Own check readout_step (`make readout-step CORNER=C`, readout into a real schematic stage 1, now
+with gear and a 6 -> 10 step):
+
+| Corner | 4 -> 10 | 6 -> 10 | 10 -> 4 |
+|---|---|---|---|
+| tt | +4.34 % (+3.92 LSB) | -0.08 % | -1.17 % (-1.08 LSB) |
+| ss_cold | +1.65 % (+1.51 LSB) | -3.77 % (-3.55 LSB) | +0.15 % |
+| ff_hot | +0.72 % (+0.66 LSB) | +0.44 % | -0.38 % |
+
+(second cut, without gear or 6 -> 10: +3.96 / -3.03 / +2.66 % at 4 -> 10.) The bench had lost the
+include of cph_isq (the stage's Isq array) and stopped with an unknown subcircuit; it has it now.
+
 ## ISFET and REFET models
 
 Unchanged: nfet_01v8 W/L 48/0.6 in 4 fingers, body to SRC in the benches, ISFET with a series gate
@@ -257,7 +386,7 @@ units; per unit 1.38 at the ends, 1.31 near pH 7).
   point must raise I_OUT by 15 % or the run fails (a failed .op keeps old values).
 - `benches/readout_step.sp` (own check): the front end into a real cph_stage (stage 1, clocked
   by cph_clkgen from the 1 MHz bench clock through 1 kohm; its residue into a pfet diode). The
-  ISFET steps pH 4 -> 10 and 10 -> 4 at 2.95 us, a quarter period after a falling clock edge, as
+  ISFET steps pH 4 -> 10, 6 -> 10 and 10 -> 4 at 2.95 us, a quarter period after a falling clock edge, as
   the transfer bench does; the held current of the stage's copier leg (MLS) is read in the middle
   of the hold phases: the first sample after the step against the settled one, in % and in LSB;
   the drift between the last two holds shows that the reference has settled; a step that does not
@@ -301,3 +430,74 @@ units; per unit 1.38 at the ends, 1.31 near pH 7).
   channel. Cause: CB fixes the ratio of ISD's fall to GC's fall, and that ratio suits only some
   steps; the rest relaxes at the minority current. Open (transfer_step).
 
+## cph_bias: equations and corner figures
+
+```
+cph_bias: weak-inversion beta-multiplier current reference with start-up and ten
+cascoded nfet outputs (the channel's one reference).
+  I = n UT ln(K) / R, K = 8 (MN2 against MN1), R = 4 x res_high_po_0p35 in series;
+  400 nA at tt 27 C; every weak-inversion gm made from it is ln(K)/R.
+Ports:
+  VDD, VSS   supply.
+  IB1..IB10  outputs; each SINKS 400 nA (tt) out of a pfet diode in its consumer
+             (node at VDD - |VGS,p|, 0.5 V .. 1.3 V); cascoded, so its current is
+             held while that node moves.
+Bias needs: none (self-biased); starts from a slow supply ramp through MS1..MS3.
+Sizes from tt 27 C kit sweeps (VDS 0.3 V); the project's tables (make tables) agree: nfet_01v8
+tt n 1.44, Ispec 1.17 uA/sq, gm/ID at most 26.8 /V (ss 29.5, ff 23.4). Corners (.op, final):
+IB 398 nA tt, 326 nA ss_cold, 516 nA ff_hot; MN1 gm/ID 23.4, 25.5, 20.7 /V (88 % of the
+weak-inversion maximum at ff_hot).
+  nfet_01v8 W/L 8/1: gm/ID 23.5 /V at 400 nA (max 27.1), n 1.43 at 10 nA .. 1.65 at 400 nA.
+  nfet_01v8 W/L 64/1 (nf 8): gm/ID 25.3 /V at 400 nA, so MN2 stays in weak inversion.
+```
+
+## cph_readout: the law, ports and loop sizing
+
+```
+cph_readout: ISFET/REFET readout. A five-transistor OTA clamp holds the ISFET and REFET drains
+equal; nfet translinear loops take the fourth root of each branch current, then divide:
+  I_OUT = I_C (I_RE / I_IS)^(1/4),  I_C = 400 nA,  I_IS / I_RE = exp(-53 mV (pH - 7) / (n UT)).
+The clamp OTA is slew-boosted by two rectifying helper pairs (off at the operating point).
+Ports:
+  VDD, VSS  supply.
+  ISD       ISFET drain (the ISFET's current flows out of this port into the ISFET).
+  RFD       REFET drain (likewise).
+  SRC       shared source of the ISFET and REFET; this cell sinks 2.0 uA from it: the 1.6 uA
+            pair tail plus the 400 nA of the cascode-bias diode MVC, which enters SRC here.
+  IB1, IB2  bias inputs: each is a pfet_01v8_lvt diode (W 1.68 L 2) from which cph_bias SINKS
+            400 nA (channel convention). IB1 feeds the tail and the clamp, IB2 the loops.
+  OUT       SINKS I_OUT from stage 1's IN (a pfet storage diode there), through cascode MDK.
+Loops, each two gate-source drops high; every loop device is nfet_01v8 with one finger width
+and L per loop (4 um / 0.5 um in the square roots, 8 um / 1 um in the divider) so that a loop's
+devices share one threshold; the top devices sit in isolated p-wells with body on source, so a
+loop reads VGS1 + VGS2 = VGS3 + VGS4 in weak inversion with one n:
+  sqrt1:   A1^2 = I_RE x 400 nA x (16 x 16)/(64 x 16) = I_RE x 100 nA   (A1 30 .. 400 nA)
+  sqrt2:   A2^2 = A1 x 400 nA                                           (A2 110 .. 400 nA)
+  divide:  I_OUT x B2 x 64 x 16 = A2 x I_C x 16 x 64                    (I_OUT 110 nA .. 1.2 uA)
+  B1, B2 likewise from I_IS. Internal loop currents stay within 30 nA .. 400 nA (tt).
+Sizes from the project's gm/ID tables (make tables: build/tables/summary.csv, W/L 4/2, |VDS| 0.6 V):
+  nfet_01v8 tt: n 1.44, Ispec 1.17 uA/sq (ss 1.02, ff 1.38); VGS 0.525 V at 100 nA/sq (ss 0.565).
+  nfet_01v8_lvt ss: VGS 0.454 V at 100 nA/sq, 0.11 V below nfet_01v8 (cascodes, OTA pair:
+  headroom at 1.62 V).
+  pfet_01v8_lvt ss: VGS 0.593 V at 100 nA/sq, 0.824 V at 1.6 uA/sq; Ispec 30 .. 130 nA/sq.
+  A loop device's departure from the exponential law grows about as sqrt(IC), IC = I/(Ispec W/L):
+  kept at IC 0.03 or less at the largest current of each device (0.016 for MDO at 1.2 uA).
+```
+
+## cph_clkgen: the generator and its delay
+
+```
+cph_clkgen: non-overlapping two-phase clock from the bench clock, kit standard cells and a kit RC delay.
+PH1 is high while CLK is high, PH2 while CLK is low; PH1B and PH2B are their complements.
+Cross-coupled NAND generator: a phase may rise only after the other phase's NAND output has been high
+(that phase off) for one delay, so the non-overlap gap is one delay plus a NAND and a driver.
+Delay: clkbuf_1 -> res_high_po_0p35 (L 63 um, 180 squares, about 59 kohm at 325 ohm/sq, with its end resistance) -> MIM cap
+10 x 10 um (about 200 fF) -> clkbuf_1; the gap is 9.3 ns at tt (13.0 ns ss_cold, 7.2 ns ff_hot, schematic, bench clkgen), +14 % / -15 % with the resistor
+corner and about +-10 % with the cap corner, so the gap stays within 5 .. 15 ns at every corner.
+(A chain of 22 dlygate4sd3_1 did the same with 350 more transistors, a quarter of the whole
+channel's devices, and slowed every channel run by about that share.)
+Outputs: PH1 = clkinv_4 of the NAND output, PH1B = clkbuf_4 of it (likewise PH2, PH2B), sized for about
+100 fF each (4 stages of copier switches and latch GATE pins) with edges under about 2 ns.
+Port order of kit cells as in sky130_fd_sc_hd.spice, e.g. nand2_1: A B VGND VNB VPB VPWR Y.
+Wire loads: 5 fF per port, 2 fF per internal net (estimates, C to VSS).
+```

@@ -29,6 +29,11 @@ png=docs/cph_stage.png` after `make layout`.
   several rows, or is a port, has one met4 trunk at the right of the cell, where its tracks end
   on via3. A port is labelled at its trunk's upper end. A drawn subcell's ports rise on met4 stubs
   to the parent's tracks.
+- A cell may name fast inner nets `local` (the comparator's G, Z, S, NS, NBI): such a net's
+  trunk is a met4 line just right of its rightmost pin, spanning only its own rows, and its tracks
+  end there instead of at the cell's right side. `rank` moves a net to the front or the back of
+  its group's tracks (the comparator's G first, IIN and S last), so two nets whose coupling is a
+  Miller capacitance never run side by side.
 - Order of tracks and trunks: analog nets, VSS, quiet nets, VDD, logic nets. The supplies shield
   the analog nets from clocks and digits, and a quiet net (the copier's storage gate G) gets a VSS
   and a VDD track on either side in every channel it runs in.
@@ -48,18 +53,21 @@ png=docs/cph_stage.png` after `make layout`.
   in one row A B B A with a dummy at each end; M2 and M4 each in an isolated p-well, side by side.
 - Comparator: the reference mirror units in common centroid, MN1A MN2 MN1B and MP2A MP1 MP2B,
   with their cascodes above them in the same order.
-- Copier: the storage device MS, its replica MR and the two legs MLS and MLC side by side in one
-  row; the dummy switch S1D beside S1.
+- Copier: the storage device MS and the two legs MLS and MLC in one row with S1 and its dummy S1D,
+  so the storage gate G has one short met3 track and no trunk; the replica MR and IN's switches in
+  another row (R and IN follow the next input in hold); N, P and Q are local nets with their devices at
+  the left. G has no supply shields: they added 8 fF to the diode's loop and did not keep the clocks
+  off G (G to SMP 0.94 fF shielded, 0.48 fF now).
 
 ## Results (2026-12-22/23, `make layout`, then the runs named)
 
 | Cell | Size (um) | Devices (LVS) | DRC (Magic, KLayout) | LVS |
 |---|---|---|---|---|
-| cph_stage | 160 x 524 | 290 | clean | match, 9 ports |
+| cph_stage | 155 x 524 | 289 | clean | match, 9 ports |
 | cph_isq | 124 x 186 | 124 | clean | match |
-| cph_comparator | 130 x 77 | 29 | clean | match |
+| cph_comparator | 126 x 77 | 29 | clean | match |
 | cph_squarer | 48 x 88 | 14 | clean | match |
-| cph_copier | 41 x 76 | 25 | clean | match |
+| cph_copier | 44 x 72 | 33 | clean | match |
 
 The stage is about 0.084 mm^2, against the plan's first estimate of 0.015 mm^2: the Isq array
 alone is 0.023 mm^2 (4,150 um^2 of gate, 6 series devices a unit), and the one-track-a-net
@@ -67,13 +75,17 @@ channels with 1 um pitch take about half of every cell.
 
 Extracted wiring (Magic, C only) on the stage's sensitive nets: IN 23 fF, OUT 24 fF, IREF 92 fF,
 the copier's OUTS and OUTC legs 55 and 65 fF, the comparator inputs 64 and 51 fF, the copier's
-storage gate 27 fF, of which 0.8 fF or less to any signal net (the rest to the shield tracks).
+storage gate 27 fF, of which 0.8 fF or less to any signal net (the rest to the shield tracks); since
+2026-12-23 8.2 fF (design-notes-signal.md, fourth pass).
 Effects measured (extracted against schematic, tt): the copier holds +5.7 % at 100 nA where the
 schematic holds -1.5 % (benches/copier.sp by hand on build/extracted/cph_copier.spice); the
 comparator decides +-1 % far slower (decide: one case not within 1 us); the stage bench's
 residue after a 16:1 Isq step is 9.4 % from its settled value (schematic 0.4 %); the whole
 channel still converts at tt: 1.67 LSB worst error after the two-point correction, 247 uW
 (`signoff sim signoff/cadphlog.toml transfer --corner tt`, extracted stages).
+With the copier of 2026-12-23 (dump via MD's source, standard-VT S1, the rows above) the stage row
+gives 0.215 / 0.586 / 0.264 % at tt / ss_cold / ff_hot (extracted, 0.25 ns steps; ss_cold is the
+squarer's output cascode); the transfer runs were not repeated with it.
 
 ## Faults
 

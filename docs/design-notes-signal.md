@@ -23,6 +23,128 @@ Runs that made the figures:
 - Sizing tables: `cadphlog.tables.build` (the `make tables` generator, run with two workers
   into `runs/signal/tables`), 2026-12-22 18:02 UTC.
 
+## Fourth pass (2026-12-23): the plan's loop size with a helper on every gate
+
+Aim (DR5, DR18, DR19): loop devices of about 700 um^2 for sigma 0.68 %, every loop gate driven, the
+IIN port at most VDD - 0.45 V at ss_cold full scale. Outcome: **cells/cph_squarer.spice is
+unchanged**. A split-input loop of the plan's size meets the static law within 1.9 .. 3.8 %
+(best found, row `square` at tt and ss_cold), but no helper tried settles it in the stage within
+the stage's power; the kept cell still settles. All figures below are **schematic** (kit models,
+ngspice, one thread), runs of 2026-12-23 08:40 .. 09:30 UTC in `runs/w/` (git-ignored): the
+project's benches made into plain decks at a corner by `cadphlog.channel.own_header` (the squarer
+netlist swapped in), `op.py` (the squarer alone, ideal port currents, IOUT port held at 1.0 / 0.76
+/ 1.3 V at tt / ss_cold / ff_hot), `tr.py` (benches/square_settle.sp, one case, node voltages
+over time), `st.py` (benches/stage.sp, one alternating run, squarer nodes over periods 2 and 3).
+
+### Topology tried: input split in two halves, every gate driven
+
+IIN enters two pfet_01v8 W/L 8/1 common-gate devices (gates on VSS), each half into one input
+device: M1 (drain D1, gate A, source VSS) and M2 (drain D2, gate B, source A, own p-well);
+M3 (IREF, gate C), M4 (IOUT, gate B, source C, own p-well); the product of the halves is
+IIN^2 (1 - e^2) / 4, so the split's mismatch e is second order. M3 and M4 twice as wide as M1 and
+M2 (W/L 744/1.5 against 372/1.5: 1,116 and 558 um^2, sum of 1/WL gives sigma(VT) 0.25 mV for the
+loop, 0.67 % of IOUT). Gates: A by a follower from D1, B by a follower from D2, C by a follower
+chain from the IREF port; M4's drain D4 regulated to B - k by an lvt follower and an lvt
+regulator at 4:1 current density (k about 0.05 V) driving a native cascode. Port at ss_cold full
+scale: 1.17 / 1.18 V at IIN 1.6 / 1.83 uA (DR19 limit 1.17 V, at the limit).
+
+| step (netlist in runs/w) | what changed | figure | why |
+|---|---|---|---|
+| v1 | lvt follower on A, natives on B and C, D4 = A + VGS | law -15 .. -29 % (tt, op) | drain sums unequal by about 0.9 V; M4 at 0.02 .. 0.1 V of VDS |
+| DIBL | nfet_01v8 W/L 15.5/1.5 at 50 nA | VGS -6 mV from VDS 0.2 to 1.0 V, 1.3 .. 2 mV more below 0.2 V | 7.5 mV/V; in the loop about 25 % of IOUT a volt of drain-sum imbalance |
+| v5 | lvt followers on A and C (matched), native on B, D4 = B - k | law -2.2 .. -5.3 / -4.4 .. -7.4 / +2.1 .. -2.8 % (tt / ss / ff, op) | the native on B (VGS +0.09 / +0.18 / -0.01 V) has no partner on the output side: a gain that moves 5 % across corners |
+| v6 | natives matched in pairs: A's follower with C's (IREF -> native -> E -> native -> C), B's with the first of C's chain | drain sums within 0.03 V at every corner; square bench (v6b, M4 W 760): err_pct **1.92 / 2.38 / 3.83 %**, step_pct **1.24 / 1.54 / 1.38 %** | what is left: the loop's curvature, -2 % at IIN/IREF = 4 and 1/4 against the diagonal (the same at W/L 250 .. 1000 and L 0.75 .. 1.5, worse at L 3 and 4), and C's follower current (sink minus IOUT) moving the IREF port by -40 mV over the output range |
+| v6 dynamics | the v6 netlist in square_settle and in the stage | square_settle 4,948 % worst; stage: not even the constant-input runs reach their operating point (a 1.3 uA input gives 12 .. 15 nA), 35.7 uW | see "Why the helpers do not settle it" |
+| v13 | v6b with C's sink doubled (8 uA) and A's and C's followers W/L 4/0.9 | stage bench (tt): still no operating point in the constant-input runs, 43.0 uW | the same ratio of drain to gate poles; more current alone is not enough |
+| v14, v15 | v6b with a series RC on D1, D2 and the IREF port (50 .. 200 kohm, 0.19 .. 0.38 pF; 400 kohm, 0.1 pF on the IREF port) | the constant 1.3 uA case holds in square_settle with 200 kohm on D1, D2; the stage bench still swings rail to rail (233 % worst, 40.6 uW) | not found which loop leads in the stage |
+| v7 | an FVF sink on each of A, B, C (sensing follower, nfet sink; the followers' currents then fixed) | law -0.3 .. -3.7 % (tt, op); square bench 3.47 / 4.71 / 8.02 % | B and C oscillate before any step (0.27 to 1 pF at the FVF nodes, sinks W/L 1/4 and 0.5/8 tried) |
+| v8 .. v11 | v6 with small loops (W/L 125/0.5 and 250/0.5: 62 and 125 um^2, sigma about 2 %) | square_settle 87 % (regulated cascode's gate slews on 200 nA), 19.6 % at 800 nA (input loops ring at 200 ns), 8.2 % with 0.13 pF on D1, D2 and the IREF port, 7.8 % with 50 kohm + 0.19 pF there (v11) | the IREF port then recovers with a time constant of about 0.5 us at 100 nA |
+| v12 | v10 with a series 50 kohm + 0.19 pF on D1 and D2 only | stage bench (tt): settle_err_pct **3.15 %** (80 nA after 16:1 down), 0.16 % (1.3 uA), -0.49 % (400 nA), 40.9 uW; square bench 5.92 / 6.61 / 6.57 % | the input side settles in about 230 ns at 40 nA a half (D1, D2 slowed); power over 33 uW |
+
+Where the v6b netlist oscillates (square_settle at IIN 1.3 uA, IREF 1.6 uA, tt): it holds its
+operating point for about 0.6 us, then an oscillation grows that starts at D1 (0.508 V falling to
+0 V by 1.2 us) and takes every node rail to rail. The same with the output cascode's gate on D2
+instead of its regulator (v6c), with C's helpers five times stronger (dC, 20 uA) or A's and B's
+five times stronger (dAB): it still oscillates in the stage bench at a constant 1.3 uA input. Not
+resolved.
+
+The v6b netlist (attempt, not in cells/; ad, as, pd, ps of the loop devices estimated):
+
+```
+.subckt cph_squarer VDD VSS IIN IREF IOUT VBH
+XS1 D1 VSS IIN VDD sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XS2 D2 VSS IIN VDD sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM1 D1 A VSS VSS sky130_fd_pr__nfet_01v8 W=372 L=1.5 nf=24 ad=53.9 as=53.9 pd=390 ps=390
+XM2 D2 B A A sky130_fd_pr__nfet_01v8 W=372 L=1.5 nf=24 ad=53.9 as=53.9 pd=390 ps=390
+XM3 IREF C VSS VSS sky130_fd_pr__nfet_01v8 W=744 L=1.5 nf=48 ad=108 as=108 pd=780 ps=780
+XM4 D4 B C C sky130_fd_pr__nfet_01v8 W=760 L=1.5 nf=48 ad=108 as=108 pd=780 ps=780
+XFA VDD D1 A VSS sky130_fd_pr__nfet_03v3_nvt W=1 L=0.9 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMBA A VBH VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XF2 VDD D2 B VSS sky130_fd_pr__nfet_03v3_nvt W=10 L=0.9 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMB2 B VBH VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XF3N VDD IREF E VSS sky130_fd_pr__nfet_03v3_nvt W=4 L=0.9 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMBE E VBH VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XF3 VDD E C VSS sky130_fd_pr__nfet_03v3_nvt W=1 L=0.9 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMB3 C VBH VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XFL VDD B BS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBL BS VBH VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNR Y D4 BS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMK IOUT Y D4 VSS sky130_fd_pr__nfet_03v3_nvt W=10 L=0.6 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMBR PB VBH VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPD PB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPY Y PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCY VDD Y VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.ends cph_squarer
+```
+
+Two tunings of the kept stacked cell (square bench, schematic, `runs/w/k1`, `k2`): F2 W/L 4/0.9 at
+0.8 uA paired with NR W/L 1/0.9 at 0.2 uA (same density, both sourced at B): err_pct 5.24 / 9.79 /
+7.02 %, step_pct 2.46 / 5.62 / 2.56 %; the same with loop devices W/L 100/0.5: 5.40 / 7.63 /
+7.84 %, step 1.89 / 5.13 / 2.51 %, a band of +5.4 .. -0.5 % at tt that a gain change would centre
+only to about +-3 %; both worse than the cell kept (4.56 / 11.53 / 4.56 %) at tt and ff_hot. The
+kept cell's band follows its drain sums: at IIN = IREF the error moves by about -25 % a volt of
+imbalance (+1.7 % at -0.057 V, -1.6 % at +0.072 V, tt), on top of -4.4 % of curvature at
+IIN/IREF = 4 and 1/4.
+
+Mismatch in the 30-sample run of the kept cell (extracted, tt, `runs/so/sq_tt`) is mostly a common
+gain: err_pct spreads with sigma 1.86 % while the residue step (step_pct) spreads with sigma
+0.37 %.
+
+Supply current of the squarer alone (op, tt, IIN = IREF = 400 nA, `runs/w/pw`): 11.6 uA for v6b
+against 4.2 uA for the cell kept; with v6b the stage would draw about 42 uW (28.7 uW extracted
+today plus 13.3 uW).
+
+### Why the helpers do not settle it (estimate, with the figures above)
+
+Each helped loop is a drain node that integrates (gm(I)/C_D, with C_D 20 .. 200 fF) and a gate
+node driven by a follower (gm_F/C_G, with C_G 3 .. 6 pF at this loop size: Cgg of the 1,116 um^2
+device is 3.2 pF at 385 nA, `runs/w/cap_tt`). At 1.6 uA the drain pole is 10 to 100 times the
+follower's, so the loop rings and settles at gm_F/(2 C_G) at best; at 80 nA it must still give a
+time constant of about 80 ns, so C_D cannot be raised. For 80 ns, gm_F/(2 C_G) needs about
+150 uS into 6 pF, about 5 uA of follower current for C alone, and 1.5 .. 2 uA for A and B
+(whose nodes move only with IIN, in the sample phase): about 11 uA, 20 uW, for a squarer whose
+share of the stage is about 12 uW (the stage draws 28.7 uW extracted with the kept squarer's 7.5 uW). Class-AB drive helps the slew after a 16:1 step, not this
+small-signal tail. A series RC on the drain node (v11, v12) trades the high-current ringing for
+a slow low-current tail; a helper current proportional to the signal would need about 60 times
+the signal current. The plan's sigma^2 x tau x power does not close with followers at this size.
+
+### The kept cell in the extracted stage: which node decides stage_settle
+
+`signoff sim signoff/cph_stage.toml stage --corner C --out runs/so/st_C` (extracted, 09:05 ..
+09:12 UTC): settle_err_pct 9.97 / 15.17 / 1.45 %, power 28.7 uW at tt (stage_power met). The
+sign-off deck re-run with an ammeter between the stage's OUT and the load (`runs/w/look.py`,
+period 2: 80 nA after 1.3 uA, Isq 1.6 uA -> 100 nA at the hold edge), against the same deck with
+the input held at 80 nA:
+- tt: the squarer's nodes are flat over the last 190 ns of hold (B 0.7522 .. 0.7528 V, C 0.3825 ..
+  0.3829 V, X 0.3768 .. 0.3772 V); X is 2.5 mV below the constant run because the copier's held
+  storage gate sits 4 mV higher (1.364 against 1.360 V) after the 1.3 uA sample: its IIN is about
+  7 % low. The current into the load still moves 4 % in those 190 ns while the load copier's IN
+  rises 35 mV (the charge of OUT's own capacitance), in the constant run as well.
+- ss_cold (worst): B 0.8554 .. 0.8557 V over the last 190 ns (flat); X is 8.8 mV low (storage
+  gate 15 mV higher, 1.227 against 1.212 V): the copier's held IIN is about 25 % low.
+So at tt and ss_cold the miss is the copier's held current (its memory of the previous sample),
+not the squarer's settling.
+
 ## Third pass (2026-12-23): Isq legs, stage bench, squarer topology
 
 All figures schematic. Runs (2026-12-22 23:20 .. 2026-12-23 01:10 UTC):
@@ -189,6 +311,241 @@ worse (the half-size dummy no longer takes S1's charge); dropped. Second attempt
 capacitor on G (about 35 fF, halves the hold drift rate): +2.79 / +0.10 / +3.39 %, worse at tt and
 ff_hot, and the held current at ff_hot 1.62 V still drifts +0.4 % over 0.3 us (runs/cop/cg_*,
 runs/stage/look2/ff162_cg); dropped. cells/cph_copier.spice unchanged.
+
+## Copier, extracted (fourth pass, 2026-12-23)
+
+The extracted stage did not settle (stage_settle 9.4 / 14.9 / 1.1 % at tt / ss_cold / ff_hot, limit
+0.3 %) while the schematic did, and the extracted copier held +5.7 % at 100 nA where the schematic held
+-1.5 %. Runs of this pass are in runs/ (not committed): `make layout`, then `signoff extract
+signoff/cph_stage.toml cph_copier --to runs/lay/NAME` for each layout, `benches/copier.sp` by hand on
+that netlist (runs/cp1 .. cp3, runs/lay, and at a corner with the header that `signoff sim` writes:
+runs/hdr, runs/cop.sh), the stage row by `signoff sim signoff/cph_stage.toml stage --corner C --out
+runs/stN_C` (extracted), and hand copies of that run's deck that save the inner nodes (runs/sw/mk.py).
+
+### What moved the held current (extracted against schematic, tt)
+
+Each group of the extracted capacitances (runs/ext0/cph_copier.spice, the layout of commit 297a4ee)
+added alone to the schematic cell, copier bench at tt (OUTC held/input at the end of the fourth hold;
+2 ns steps, as the bench then stepped; runs/cp1, generator runs/cp1/capgen.py):
+
+| added to the schematic | C | ratio_100n | ratio_1600n |
+|---|---|---|---|
+| none (schematic) | 0 | 0.9848 | 1.0061 |
+| G to VDD and VSS (the shield tracks) | 22.0 fF | 0.9693 | 1.0065 |
+| G to SMP and SMPB | 1.48 fF | 1.0031 | 1.0109 |
+| G to SMP alone | 0.75 fF | 1.6228 | 1.1429 |
+| G to SMPB alone | 0.73 fF | 0.5592 | 0.8790 |
+| G to signal nets (N, P, PS, PC, R, ND, IN, G2, G3) | 2.71 fF | 1.0468 | 1.0077 |
+| G to N | 0.47 fF | 0.9811 | 0.9879 |
+| G to P | 0.59 fF | 0.9972 | 1.0082 |
+| G to PS and PC (the legs) | 1.37 fF | 0.9833 | 1.0062 |
+| G to ND (the dump node) | 0.07 fF | 1.0301 | 1.0171 |
+| SMP and SMPB to everything but G | 41.1 fF | 0.9916 | 1.0062 |
+| local logic nodes (A, SD, G2, G3, n2, n3) | 49.5 fF | 0.9890 | 1.0065 |
+| ND to everything but G and logic | 14.2 fF | 0.9964 | 1.0069 |
+| N and P | 26.7 fF | 1.0200 | 1.0100 |
+| the rest | 104 fF | 0.9907 | 1.0066 |
+| all (equals the extraction) | 262 fF | 1.0573 | 1.0146 |
+
+G's couplings to the two clocks almost cancel (each alone moves the held current by -44 % or +62 % at
+100 nA), so their balance and the edges' timing decide several per cent; 0.07 fF to ND, which swings
+1.4 V, moves it by +3 %.
+
+### What the waveforms showed (runs/cp1, runs/sw, tt, 80 and 100 nA)
+
+- The dump node ND (MD's drain) sat at VSS in hold and was charged back to P, about 1.43 V, by the
+  storage device itself at every sample start: G fell 48 mV and at 80 nA was still 3 mV from its final
+  value at the end of the sample phase in the stage (the constant-input reference run drifted, and the
+  residue after a 1.3 uA sample was 10 % off). The extracted ND (14 fF of wiring besides the W = 16
+  junctions) took 300 ns to charge.
+- S4 (dump, nfet on SMPB) turned on at SMPB of about 0.5 V, before S1 (pfet, SMPB near 1 V) had opened,
+  and S2 joined the replica node (about 200 mV above IN) to IN on the same edge: N and IN moved while
+  G was still joined to them. The extracted clocks were slower (more load), so less of S1's channel
+  charge reached G than the half-size dummy took back.
+- In the load copier, G coupled to R (0.22 fF), which in hold follows the next input: its held value
+  moved with the next sample (0.6 mV, 1.5 %).
+- At ff_hot the lvt S1 leaked in hold (G at 1.79 V, N at about 1.52 V, S1's gate at VDD only 0.19 V
+  above its source): G fell 4 to 10 mV over the hold at 80 nA (+12 % held current over 445 ns,
+  schematic), so the residue ramped while the next copier sampled it.
+- At 80 nA the diode loop (G, N, P, IN together, since MC is in triode while sampling) settled with a
+  time constant of about 85 ns at tt and 100 ns at ff_hot; the loop capacitance was about 130 fF, of
+  which the W = 16 cascodes' junctions and the wiring of N and P (18 to 20 fF each) were the part the
+  copier could change.
+- The stage bench stepped at most 5 ns: its held 80 nA residue moved by 1 % between runs with
+  different step histories (1.06 % at 5 ns, 0.13 % at 1 ns, 0.03 % at 0.25 ns on the same netlist,
+  runs/sw/num). Both benches now step at most 0.25 ns (the stage row takes about 4 minutes a corner).
+
+### Changes (cells/cph_copier.spice, layout/cph_layout.py function cph_copier)
+
+1. The dump path: S4 is now an lvt pfet between P and MD's source Q, and MD's drain is VSS, so no node
+   is charged rail to rail each sample (Q moves about 0.2 V). S4 is driven by G3B = not G3, so it makes
+   as S3 breaks and breaks the instant S3 makes; S2 is driven by G2 = not A (after S1 has opened).
+   The NOR for G2 is gone; two minimum inverters added. Stage at tt: 10.0 -> 3.2 % (5 ns steps).
+2. Storage, replica and legs W/L 4/1 (were 2/2, the same area): gm/ID 21 /V at 80 nA (15 before).
+3. Layout: every pin of G in one row (no trunk, one short track), the replica and IN's switches in
+   another row; later G without the supply shields (12.9 -> 8.1 fF, G-SMP 0.94 -> 0.48 fF), and N, P,
+   Q as local nets with their devices at the left (N 18.2 -> 10.2 fF, P 19.3 -> 10.6 fF).
+4. MC and MD W/L 4/0.5 (were 16/0.5): smaller junctions in the loop.
+5. S1 and its dummy are standard-VT pfet_01v8 (hold drift at ff_hot, 100 nA: +12 % -> +0.2 % over
+   445 ns, schematic). At L = 0.35 it did not conduct well enough with G at 0.93 V at ss_cold (stage
+   5.3 %); at L = 0.15 it does.
+
+stage_settle (extracted, `signoff sim signoff/cph_stage.toml stage --corner C`):
+
+| cell and layout (run) | steps | tt | ss_cold | ff_hot | power tt |
+|---|---|---|---|---|---|
+| commit 297a4ee (st0) | 5 ns | 9.97 | 14.9 (earlier run) | 1.1 (earlier run) | 28.7 uW |
+| 1: dump via Q, G in one row (st1) | 5 ns | 3.20 | | | 28.5 |
+| 1 + 2 + R away from G (st2) | 5 ns | 0.188 | 0.668 | 0.348 | 28.6 |
+| + 4 (st3, st3b) | 5 ns / 0.25 ns | 1.06 / 0.203 | - / 0.592 | 0.224 / 0.280 | 28.7 |
+| + N P Q local (st4) | 0.25 ns | 0.214 | | 0.363 | 28.7 |
+| + 5, S1 at L 0.35, G unshielded (st5, st6) | 0.25 ns | 0.219 / 0.248 | 5.29 (st6) | 0.302 / 0.223 | 28.8 |
+| **+ 5, S1 at L 0.15 (st7, committed)** | 0.25 ns | **0.215** | **0.586** | **0.264** | **28.7** |
+
+Schematic stage with the committed cell at tt: 0.19 % (`--schematic`, st7s_tt).
+
+Worst cases, with the waveforms looked at (runs/sw, hand copies of the st7 decks, 0.25 ns):
+- tt, 1.3 uA after 400 nA, +0.215 %: the stage's own G at the end of the sample is 0.11 mV below the
+  constant-input run's, and its storage current 0.14 % above, while the input current is the same to
+  0.01 nA; the same with reltol 1e-4. Not explained yet.
+- ff_hot, 80 nA after 1.3 uA, +0.264 %: the stage's G is still 0.2 mV from its constant-input value at
+  the end of the sample (loop time constant about 85 ns); the hold is flat now.
+- ss_cold, 400 nA after 1.3 uA, -0.586 % (missed): the stage's copier holds the same G as in the
+  constant run (1030.04 / 1030.03 mV over the hold); the squarer's IOUT is 0.58 % low at the end of
+  hold because its regulated cascode's gate Y is still rising (1580.6 mV against 1585.8 mV), having
+  fallen to 1.22 V during the 1.3 uA period; MK has no VDS there (D4 = OUT = 1.03 V). A squarer matter.
+
+### Level-dependent error (DR7), the copier bench now (0.25 ns steps, runs/f_ext, f_sch)
+
+| corner | ratio_100n | ratio_1600n | diff_pct | track_100n | track_1600n |
+|---|---|---|---|---|---|
+| tt, extracted | 1.1034 | 1.0274 | -6.89 | 1.0438 | 1.0509 |
+| ss_cold, extracted | 1.0260 | 0.9911 | -3.40 | 1.0297 | 1.0407 |
+| ff_hot, extracted | 1.2156 | 1.0536 | -13.3 | 1.0449 | 1.0578 |
+| tt, schematic | 1.0141 | 1.0412 | +2.67 | 1.0437 | 1.0509 |
+| ss_cold, schematic | 1.0262 | 1.0413 | +1.47 | 1.0297 | 1.0407 |
+| ff_hot, schematic | 1.0063 | 1.0232 | +1.68 | 1.0449 | 1.0578 |
+
+Missed (budget +-0.3 %). What is left at the hold edge: P, the storage device's drain, sits near G
+while sampling at low currents (MC in triode: N = G) and at VCP + VSG(MD) in hold, a net step of
+-66 mV at 100 nA and about 0 at 1.6 uA (tt), coupled to the floating G through MS's overlap and
+0.54 fF of wiring; the clock couplings (0.48 / 0.44 fF) and the S1/dummy split set the rest, and
+ff_hot (G 0.19 V below VDD, S1 opening late in SMPB's edge) is the worst. The tracking ratio moved
+from about 1.007 to 1.044 with L = 1 (MS's VSD while sampling, about VSG, against the legs' 0.43 V).
+Attempts on it this pass (schematic diff_pct at tt / ss_cold / ff_hot unless said): standard-VT S1 (ff_hot -6.30 -> +1.68 %, the hold leak gone; tt and ss_cold unchanged in kind); the dump moved to MD's source (ND's swing gone; the level dependence stays); MD W/L 1/0.5 with a minimum S4 so that P in hold sits nearer its sampling value at low currents (runs/var/cop_md1.spice: +2.54 % tt, +2.15 % ff_hot, no gain; not kept). The stage row judges the memory, not this fixed-per-level error; the model takes it in through
+missing_codes.
+
+Copier port voltages now (waveforms above): IN and G at 1.43 V at 100 nA (tt), 1.03 V at 400 nA and
+0.95 V at 1.3 uA (ss_cold), 1.79 V at 80 nA (ff_hot).
+
+Device list of the cell (all bodies on VDD or VSS; one n-well):
+
+| devices | type | W / L (um), nf | match |
+|---|---|---|---|
+| MS, MLS, MLC, MR | pfet_01v8_lvt | 4 / 1, 1 | MLS and MLC to MS (one row with S1 and its dummy); MR to MS |
+| MC, MD | pfet_01v8_lvt | 4 / 0.5, 1 | MD to MC |
+| MCS, MCC | pfet_01v8_lvt | 16 / 0.5, 1 | each other |
+| S2, S3, S4 | pfet_01v8_lvt | 2 / 0.35, 1 | - |
+| S1, S1D | pfet_01v8 | 0.84 / 0.15 and 0.42 / 0.15, 1 | S1D beside S1 |
+| I1P, I2P / I1N, I2N | pfet_01v8 / nfet_01v8 | 0.42 / 1 | - |
+| N3P1, N3P2 / N3N1, N3N2 | pfet_01v8 / nfet_01v8 | 0.84 / 0.15 and 0.42 / 0.15 | - |
+| I3P, I4P / I3N, I4N | pfet_01v8 / nfet_01v8 | 0.42 / 0.15 | - |
+
+Drawn 43.5 x 72.1 um, 25 devices (LVS match), G 8.2 fF of wiring, IN 5.8 fF in the cell.
+
+### Level-dependent error (DR7), fifth pass: what each hold-edge node does (extracted, 2026-12-23)
+
+Copier bench `benches/copier.sp` by hand on `signoff extract signoff/cph_stage.toml cph_copier` with the
+corner header that `signoff sim` writes (runs/cop/NAME_CORNER, runs/tools/cop.sh; 0.25 ns steps, gear).
+The committed cell gives again -6.89 % at tt (runs/cop/base_tt). G floats in hold, so its final value
+moves by the sum of C(G, x) times the net step of each node x over the hold edge, divided by G's
+capacitance; only the net steps count, not the transients.
+
+Net steps at tt (runs/cop/probe_sch, pa1; V at the end of the sample and of the hold):
+
+| level | G | P sample -> hold | N sample -> hold | PS (leg) |
+|---|---|---|---|---|
+| 70 nA | 1.446 | 1.478 -> 1.396 | 1.446 -> about P | 1.389 |
+| 1.6 uA | 1.244 | 1.578 -> 1.543 | 1.244 -> about P (+300 mV) | 1.523 |
+| 70 nA, ff_hot | 1.800 | 1.802 -> 1.546 | 1.800 -> about P | 1.529 |
+
+One wiring capacitance of G removed at a time from the extracted netlist (runs/hack, tt):
+G-N (0.62 fF) moved ratio_1600n by +4.1 % and ratio_100n by -0.3 %: N's step to P in hold, large at
+high currents, is the largest level-dependent term at tt. G-P (0.54 fF) moved ratio_100n by -1.7 % and
+ratio_1600n by -0.4 %. G-SMP and G-SMPB together (0.48 / 0.44 fF) -4.4 % and -1.6 %. P's step also
+couples through MS's own overlap: at ff_hot, 100 nA, G fell 9.6 mV while P dipped 470 mV (about
+C(G,P)/C(G) = 0.017). At ff_hot, 70 to 100 nA, MC is in deep triode while sampling (P within 4 mV of
+G, since VCP is only 0.56 V below VDD there and G 0.19 V), so no fixed-gate dump device can give P
+its sampling value in hold across the levels: P's sampling value falls with the level (it follows
+G) while a dump device's rises. Keeping MC in saturation while sampling needs VSG(MS) at 70 nA of
+at least the two saturation voltages plus the cascode's VSG swing over 31:1 (about 0.22 V); at
+ff_hot it is 0.18 V.
+
+Attempts (diff_pct extracted at tt / ss_cold / ff_hot; stage_settle by `signoff sim
+signoff/cph_stage.toml stage --corner C --out runs/stX_C`, extracted):
+
+| attempt | diff_pct | stage_settle tt / ff_hot | kept |
+|---|---|---|---|
+| committed cell (runs/cop/base) | -6.89 / -3.40 / -13.3 | 0.215 / 0.276 | yes |
+| 1: MC's gate CG switched, VCP while sampling, VDD from S2's make (two minimum pfets on A and G2), so MC is off in hold and N stays near the replica's voltage (about G); MD 4/0.5 (runs/cop/a1b) | -1.80 / -0.08 / -8.13 | - | no |
+| 1 with MD W/L 4/1 (P's hold value nearer its sampling value at tt; runs/cop/md41) | -0.39 / +1.21 / -6.76 | 0.555 / 1.48 (stA) | no |
+| 2: MC's gate at VCP, a standard-VT series switch S5 between MC and N breaking with S3 (G3), MD 2/1 (runs/cop/s5md21) | +0.37 / +3.11 / -7.06 | - | no |
+| 3: the committed cell with MD W/L 4/1 only (runs/cop/o_md41) | -4.50 / -1.13 / -10.9 | 0.491 / 0.074 (stB) | no |
+| 1 with the dummy S1D W = 0.5 (runs/cop/d05) | -3.05 / -0.44 / -10.0 | - | no |
+
+Why each missed:
+- 1: the copier alone has no memory (80 nA after 1.3 uA against a constant 80 nA: +0.018 %, runs/cop/
+  m_md41_tt), but CG's charge (MC's gate, CG's wiring, 1.6 fF of it to VCP) is dumped into VCP at each
+  phase edge: VCP rose 65 mV at ff_hot at the hold edge and took about 200 ns to return, moving the
+  legs' drains and so the squarer's input during the hold in the stage (residue 1.3 uA after 80 nA
+  -0.46 %, 80 nA after 1.3 uA +0.56 % at tt). CG would need its own low-impedance level, not VCP.
+- 2: N floats between two switches in hold; S3's and S5's gate edges kicked it +200 to +300 mV at
+  ss_cold (runs/cop/s5md21_ss_cold), and it couples to G.
+- 3: the stage's 80 nA residue after 1.3 uA moved -0.49 % at tt (residue 78.02 nA against the constant
+  run's 78.40 nA, runs/stB_tt); not analysed further this pass.
+- The tracking ratio alone (OUTC over IN at the end of the sample) rises by +0.7 / +1.1 / +1.2 to +1.5 % from
+  100 nA to 1.6 uA at tt / ss_cold / ff_hot in every attempt: MS's drain sits at P (near G, MC in
+  triode) while the legs' sit at VCP + VSG(W = 16 cascode), 55 to 270 mV lower, and the L = 1 lvt
+  devices feel it (about 0.5 %/10 mV at 70 nA). This part alone is above the +-0.3 % budget.
+
+Deciding waveform of the kept cell at the worst corner (ff_hot, runs/cop/base_ff_hot, extracted): at
+100 nA G ends the hold 9.1 mV below its sampled value (held +21.6 %), N and P both falling by about
+215 mV (1.78 -> 1.57 V) as the dump path takes over; at 1.6 uA G ends +0.37 mV (N +124 mV, P -53 mV).
+G is flat from 200 ns into the hold to its end (-9.121 / -9.125 mV at 1.70 / 1.99 us): the error is
+set at the edge, not by leakage.
+
+Model with the extracted blocks and the kept cell (`signoff sim signoff/cadphlog.toml dnl --corner tt
+--out runs/dnl_tt`): missing_codes 2, dnl_max 0.334 LSB, dnl_min -1 LSB, step_lo -3.81 %, step_hi
++1.79 %; copier e_c +12.7 % at 70 nA, +2.18 % at 550 nA, +1.15 % at 1.1 uA, +2.43 % at 2.2 uA.
+
+The cell is unchanged (commit ca6c66c's). What is left for DR7: a gate level for MC that is not VCP
+(attempt 1's diff_pct without its VCP kick), and the legs' drains at MS's sampling drain voltage.
+
+## The squarer's regulated cascode at ss_cold (2026-12-23): PY tried, not in the cell
+
+stage_settle missed at ss_cold only (0.584 %, 400 nA after 1.3 uA): the squarer's IOUT was 0.58 %
+low at the end of hold while the gate Y of its output cascode MK was still rising. A hand copy of
+the stage row's ss_cold deck saving Y, D4 and OUT (runs/sqy/look, extracted, PY at twice PD) shows
+why: at ss_cold the next copier's IN sits at VDD - VSG(storage), 0.84 .. 1.04 V, level with D4, so
+MK has no VDS and NR cannot hold D4; Y rises to VDD (1.62 V) in every hold and the output current
+is then set by M4 in triode. What is left of the previous sample is how fast PY (200 nA into
+about 0.13 pF of CY and MK's gate) brings Y back to the rail after a full-scale period, in which Y
+had fallen to about 1.22 V. PY with more current (W 0.63, 1.5 times PD, 300 nA) meets the row at
+every corner (table); it was taken out again after the CI run of 15:53 UTC refused two channel
+runs with it and the readout's third cut (failures.md), so the cell keeps PY at PD's size and
+stage_settle stays pending at ss_cold.
+
+| PY (PD = 0.42 / 2) | tt | ss_cold | ff_hot | stage power tt | run (runs/sqy, extracted) |
+|---|---|---|---|---|---|
+| 0.42 / 2 (before) | 0.215 | 0.584 | 0.276 | 29.46 uW | CI of 11:33 UTC |
+| 0.84 / 2 | 0.196 | 0.130 | 0.314 | 29.46 uW | st_tt, st_ss, st_ff |
+| 0.63 / 2 (tried, not kept) | 0.204 | 0.109 | 0.286 | 29.46 uW | st63_tt, st63_ss, st63_ff |
+
+(stage_settle in %, `signoff sim signoff/cph_stage.toml stage --corner C`.) At ff_hot the worst case
+stays 80 nA after 1.3 uA, which the copier's loop sets (G still 0.2 mV from its constant-input
+value at the end of the sample, section "Copier, extracted"); twice PD moved it over the limit. The
+cascode's missing headroom at ss_cold full scale is still there (DR19; the square row's 8 % at
+ss_cold): this change only shortens the squarer's memory.
 
 ## The squarer in cells/ now (integration, 2026-12-22)
 

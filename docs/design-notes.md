@@ -71,3 +71,82 @@ bench takes an exclusive lock (build/transfer.lock) around its seven runs: one c
 time, each with a core of its own; .ci/run gives the tool three jobs (`signoff run -j 3`), so the
 other benches go on beside it. In the clean-clone CI run of 2026-12-22 each pH run took 168 to
 240 s (limit 300 s) and the whole of CI 1256 s.
+
+### Operating point of the channel decks
+
+The channel decks (transfer, rejection) start their transient from ngspice's operating point. On
+the extracted channel at ss_cold with the two-unit comparator sinks, gmin and source stepping
+both failed, and ngspice's fallback, a transient operating point of 10 us (its default), left each
+stage's Isq gate node unsettled (about 46 pF of unit gates on the 300 nA of MNQ, time constant
+about 20 us): stage 1's squarer ran without Isq and every later stage read d = 2 (code 127, then
+255). The decks now ask for `optran 1 1 1 1u 300u 0`: the usual methods first, then a transient
+operating point of 300 us in 1 us steps. The ss_cold pH 4 deck then converts as before (runs/opt,
+2026-12-23, by hand; the fallback and its 300 us cost about a minute of the run). Every CI channel
+run before had converged by true gmin stepping.
+
+### Integration method of the channel decks
+
+The channel decks integrate with gear (`.options klu method=gear`). With ngspice's default
+trapezoidal method the residue currents between stages rang point to point: in a hand copy of the
+tt pH 4 deck of run CI of 11:33 UTC with a 0 V source between each stage's OUT and the next IN
+(runs/diag1, 2026-12-23), R1 alternated between about 0.65 and 1.15 uA from one 5 ns step to the
+next, and the codes wandered over 57 .. 60 as stage 3's input, near its IL threshold, took either
+branch with residues that did not agree. The same deck with gear (runs/g5) gives smooth residues
+(R1 317 nA, R2 270 nA, R3 741 .. 760 nA, R4 350 .. 367 nA) and code 55 in every sample; with gear at
+2 ns steps (runs/g2) the residues of stages 1 to 4 agree within about 1 % and the codes are 55 and 56.
+Gear at 5 ns took 238 s for 9.2 us of channel alone, against 317 s at 2 ns. The copier and stage
+benches already integrated with gear for the same reason. The comparator's decide bench gives the
+same figures with gear as with the trapezoidal method (tt and ss_cold, by hand), so it stays as it is.
+
+## cph_channel: ports
+
+```
+cph_channel: the whole cadphlog channel: bias, readout, clock generator and pipeline.
+Ports:
+  VDD, VSS        supply (1.62 .. 1.98 V)
+  CLK             bench clock, 1 MHz (PH1 while CLK is high)
+  ISD, RFD, SRC   ISFET drain, REFET drain and their shared source (the sensors are off-chip
+                  bench models; the readout clamps ISD and RFD and sinks the 1.6 uA tail at SRC)
+  D1_0 .. D8_1    latched stage digits (d_k = Dk_0 + Dk_1), for the conversion control
+```
+
+## cph_pipeline: ports
+
+```
+cph_pipeline: eight identical cph_stage cells and a dummy load on the last residue.
+Ports:
+  VDD, VSS   supply
+  IN         stage 1's input: the pipeline SOURCES the signal that the readout's OUT sinks
+  IB1..IB8   one cph_bias output a stage (each sinks 400 nA from the stage's diode)
+  PH1, PH1B, PH2, PH2B   non-overlapping phases: odd stages sample on PH1, even stages on PH2
+  D1_0 .. D8_1           latched digits of stage k (bit 0: I >= IL, bit 1: I >= IH)
+```
+
+## cph_stage: ports and unit device
+
+```
+cph_stage: one 1.5-bit stage of the logarithmic pipeline.
+  d = [I >= IL] + [I >= IH] (IL = 300 nA, IH = 600 nA), given as the thermometer pair D1 D0
+  (00, 01, 11: d = D0 + D1); the residue I^2 / Isq with Isq = 100 nA x 4^d (100, 400, 1600 nA)
+  is sunk at OUT from the next stage's IN.
+Ports:
+  VDD, VSS  supply (1.62 .. 1.98 V)
+  IN    the stage SOURCES the signal current (100 nA .. 1.6 uA) that the previous stage (or the
+        readout) pulls out of it: cph_copier's storage device while sampling, its replica diode
+        while holding.
+  OUT   the stage SINKS the residue I^2/Isq from the next stage's IN (cph_squarer IOUT).
+  IB    cph_bias output: sinks 400 nA (tt) from the stage's pfet diode MPD; every local current
+        (IL, IH, the three Isq, the helper and cascode biases) is a copy of it, so the stage is
+        ratiometric to the one reference.
+  SMP, SMPB  sample phase and its complement (PH1/PH1B for odd stages, PH2/PH2B for even).
+  D0, D1     digits [I >= IL], [I >= IH] captured at the end of SMP by kit flip-flops clocked by SMPB:
+             a digit steps once a conversion, just after SMP falls, and holds for a whole period.
+Changed from the plan's port list: HLD and HLDB are not used (the copier steers IN with SMP and
+its own delayed copies), so they are left out.
+Unit device of every pfet mirror: pfet_01v8_lvt W/L 0.84/4 for 100 nA, i.e. 476 nA/sq, inversion
+coefficient about 9 at tt (Ispec 53.8 nA/sq, build/tables/summary.csv): moderate inversion for
+a lower gm/ID (better current matching than weak inversion) with |VGS| about 0.58 V tt, 0.70 V ss,
+so every leg keeps more than 0.15 V of VSD(sat) margin into ports at 1.0 V or lower at 1.62 V.
+Every leg repeats the unit as fingers (W = k x 0.84, nf = k): equal finger widths, so the
+ratios 3 : 6 (IL, IH) are set by finger count alone (the Isq legs are cph_isq).
+```

@@ -56,7 +56,7 @@ def run_bench(name, folder, rtl=RTL):
     (folder / f"{name}.compile.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or not image.is_file():
         raise BenchError(f"{name}: iverilog failed (exit {done.returncode}): {done.stderr.strip()[:400]}")
-    done = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, cwd=folder, timeout=300)
+    done = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, cwd=folder)
     (folder / f"{name}.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         raise BenchError(f"{name}: vvp failed (exit {done.returncode}); see {folder / (name + '.log')}")

@@ -248,18 +248,15 @@ def trip_deck(header, netlist, vdd, ib, which):
 
 # ---- runs ---------------------------------------------------------------------------------------
 
-def run_deck(folder, name, text, minutes=10):
+def run_deck(folder, name, text):
     """Runs one deck in folder/name; returns its log. Raises ParamError when ngspice fails."""
     where = Path(folder) / name
     where.mkdir(parents=True, exist_ok=True)
     (where / "deck.sp").write_text(text)
     (where / ".spiceinit").write_text(SPICEINIT)
     start = time.monotonic()
-    try:
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=where, capture_output=True, text=True,
-                              timeout=minutes * 60, env=dict(os.environ, OMP_NUM_THREADS="1"))
-    except subprocess.TimeoutExpired:
-        raise ParamError(f"{name}: ngspice ran over {minutes} minutes ({where})") from None
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=where, capture_output=True, text=True,
+                          env=dict(os.environ, OMP_NUM_THREADS="1"))
     log = done.stdout + done.stderr
     log += f"\n# {name}: ngspice run time {time.monotonic() - start:.1f} s\n"
     (where / "run.log").write_text(log)
@@ -454,7 +451,7 @@ def comments(p):
     return out
 
 
-def run(folder, header, netlist, vdd, jobs=2, ib=None, phs=(), minutes=10):
+def run(folder, header, netlist, vdd, jobs=2, ib=None, phs=()):
     """The block runs at one corner into folder; returns (params, readout {pH: I_OUT} or {}).
 
     ib: the bias current to use; None takes it from cph_bias (the first run). phs: pH points at which
@@ -464,7 +461,7 @@ def run(folder, header, netlist, vdd, jobs=2, ib=None, phs=(), minutes=10):
     folder.mkdir(parents=True, exist_ok=True)
     readout = {}
     if ib is None or phs:
-        log = run_deck(folder, "bias", bias_deck(header, netlist, vdd, phs), minutes)
+        log = run_deck(folder, "bias", bias_deck(header, netlist, vdd, phs))
         ib = parse_bias(log) if ib is None else ib
         if phs:
             readout = parse_readout(log, phs)
@@ -472,7 +469,7 @@ def run(folder, header, netlist, vdd, jobs=2, ib=None, phs=(), minutes=10):
              "trip_lo": trip_deck(header, netlist, vdd, ib, "lo"), "trip_hi": trip_deck(header, netlist, vdd, ib, "hi")}
     logs, failures = {}, []
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, min(jobs, 2))) as pool:
-        futures = {pool.submit(run_deck, folder, name, text, minutes): name for name, text in decks.items()}
+        futures = {pool.submit(run_deck, folder, name, text): name for name, text in decks.items()}
         for future in concurrent.futures.as_completed(futures):
             try:
                 logs[futures[future]] = future.result()

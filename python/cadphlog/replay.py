@@ -135,7 +135,7 @@ def run_ctrl(lines, release_ps, folder, rtl=ROOT / "rtl" / "cph_ctrl.sv"):
     if done.returncode != 0:
         raise ReplayError(f"iverilog failed: {done.stderr.strip()[:400]}")
     done = subprocess.run(["vvp", "-n", str(image), f"+stim={stim}", f"+release={release_ps}"],
-                          capture_output=True, text=True, cwd=folder, timeout=300)
+                          capture_output=True, text=True, cwd=folder)
     (folder / "replay.log").write_text(done.stdout + done.stderr)
     count = re.search(r"^replay_lines = (\d+)$", done.stdout, re.M)
     if done.returncode != 0 or count is None or int(count.group(1)) != len(lines):

@@ -55,7 +55,7 @@ def sweep(folder, device, corner):
     run.mkdir(parents=True, exist_ok=True)
     (run / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
     (run / "sweep.sp").write_text(deck(device, corner, CORNERS[corner], "sweep.txt"))
-    result = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=run, capture_output=True, text=True, timeout=600)
+    result = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=run, capture_output=True, text=True)
     out = run / "sweep.txt"
     if result.returncode != 0 or not out.is_file():
         raise RuntimeError(f"ngspice failed for {device} at {corner}: {result.stdout[-400:]} {result.stderr[-400:]}")

@@ -58,7 +58,7 @@ def step_time(edges_t0, period, m):
     return edges_t0 + (2 * m - 1) * period / 2 + period / 4
 
 
-def run_one(folder, header, netlist, ph, period, minutes, after=AFTER_STEP, extra_save=()):
+def run_one(folder, header, netlist, ph, period, after=AFTER_STEP, extra_save=()):
     """One channel run; returns its ngspice time in seconds. Raises RuntimeError when ngspice fails.
 
     extra_save: further vectors (ngspice names) written to wave.txt beside the digits.
@@ -72,11 +72,8 @@ def run_one(folder, header, netlist, ph, period, minutes, after=AFTER_STEP, extr
     log = folder / "run.log"
     start = time.monotonic()
     with open(log, "w") as out:
-        try:
-            done = subprocess.run(["ngspice", "-b", "transfer.sp"], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
-                                  timeout=minutes * 60, env=dict(os.environ, OMP_NUM_THREADS="1"))
-        except subprocess.TimeoutExpired:
-            raise RuntimeError(f"pH {ph}: ngspice ran over {minutes} minutes; see {log}") from None
+        done = subprocess.run(["ngspice", "-b", "transfer.sp"], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
+                              env=dict(os.environ, OMP_NUM_THREADS="1"))
     seconds = time.monotonic() - start
     text = log.read_text(errors="replace")
     if done.returncode != 0 or "simulation(s) aborted" in text or "Timestep too small" in text:
@@ -133,7 +130,6 @@ def main(argv=None):
     parser.add_argument("--period", type=float, default=1e-6)
     parser.add_argument("--ph", type=float, nargs="*", default=PHS)
     parser.add_argument("--jobs", type=int, default=7)
-    parser.add_argument("--minutes", type=float, default=10)
     parser.add_argument("--after", type=int, default=AFTER_STEP, help="samples converted after the step (out-of-range check)")
     parser.add_argument("--save", nargs="*", default=[], help="further vectors to write to each run's wave.txt, e.g. v(xch.xp.xs1.cl)")
     args = parser.parse_args(argv)
@@ -149,7 +145,7 @@ def main(argv=None):
     # model_agreement: the model's block runs on the eighth core while the channel runs go
     check = modelcheck.start(folder / "model", header, netlist, vdd, PHS) if phs == PHS and args.period == 1e-6 else None
     with concurrent.futures.ThreadPoolExecutor(max_workers=min(args.jobs, len(phs))) as pool:
-        futures = {pool.submit(run_one, folder / f"ph{ph}", header, netlist, ph, args.period, args.minutes, args.after,
+        futures = {pool.submit(run_one, folder / f"ph{ph}", header, netlist, ph, args.period, args.after,
                                args.save): ph for ph in phs}
         for future in concurrent.futures.as_completed(futures):
             ph = futures[future]

@@ -12,7 +12,7 @@ switches) is drawn by a short gdstk script on Magic's kit devices (layout/), cle
 KLayout DRC and matched by netgen; its extraction stands in all eight places of the channel runs.
 
 ```
- electrode (10 kohm, 10 pF)
+ electrode 0.9 V (10 kohm, 10 pF)
       |
  ISFET/REFET --ISD,RFD,SRC--> cph_readout --OUT (I_OUT = 400 nA (I_RE/I_IS)^(1/4))--+
  (models/)                     slew-boosted clamp OTA, fourth-root loops, divider     |
@@ -33,6 +33,9 @@ KLayout DRC and matched by netgen; its extraction stands in all eight places of 
    cph_ctrl (rtl/, SystemVerilog): odd stages read on rising CLK edges, even on falling ones,
    aligned, code = floor(sum_k d_k 2^(7-k) + 1/2) with valid, one a clock, 6 periods latency
 ```
+
+The reference electrode is held at 0.9 V (through 10 kohm and 10 pF in the benches); every figure
+is at that level.
 
 The real-number model rtl/cph_pipeline_model.sv (each stage: copier error, thresholds, squarer law
 and Isq from block runs at the corner) gives the DNL rows and the model's agreement with the

@@ -21,9 +21,11 @@ together: cph_stage, cph_pipeline, cph_channel and the transfer and rejection be
 - cph_stage has no HLD and HLDB ports: the copier steers its input with SMP, SMPB and its own
   delayed copies, and nothing else in the stage needs the other phase.
 - IL = 300 nA and IH = 600 nA (the plan gives 280 and 560 nA): whole unit counts (3 and 6 units of
-  100 nA) from the same unit as the Isq legs. The redundancy absorbs threshold errors up to about
-  +-40 %, so the code law is unchanged; stagerule.py uses the same thresholds.
-- The last residue goes into a pfet_01v8_lvt diode W/L 2/2 (the copier's storage device,
+  100 nA) from the same unit as the Isq legs; stagerule.py uses the same thresholds. The redundancy
+  keeps every residue in 100 nA .. 1.6 uA only while the trip that decides each captured digit lies
+  in IL 200 .. 400 nA and IH 400 .. 800 nA (from I^2 / Isq at the segment ends), -33 % .. +33 % of
+  IL and of IH; row stage_digits (cph_stage) holds the drawn stage's captured digits to it.
+- The last residue goes into a pfet_01v8_lvt diode W/L 4/1 (the copier's storage device,
   diode-connected), the input a ninth stage would give it.
 
 ## The digit encoding
@@ -58,6 +60,39 @@ by SMPB), so D0 and D1 change once a conversion, about 0.3 ns after SMP falls, a
 period; the Isq steering and the control follow only the captured digits (DR15). The IH flip-flop
 takes OH AND OL, so the pair stays a thermometer code.
 
+## Captured digits against the redundancy (row stage_digits)
+
+benches/stage_digits.sp runs the extracted stage as stage 1 with its real neighbours: IB from
+cph_bias, PH1/PH1B from cph_clkgen (bench clock 1 MHz, 2 ns edges through 1 kohm), the next stage's
+copier on OUT, and the input from a cascoded nfet sink fed by a bench source scaled by the measured
+IB / 400 nA, so the levels keep their place against IL and IH at every corner. The input steps at
+each sample start: 100 .. 550 nA (25 nA steps, 185 .. 210 nA and 375 .. 425 nA finer) each after a
+1.45 uA sample and then steady, the cases that push a digit up; 410 .. 450 nA and 825 .. 900 nA each
+after a 110 nA sample and then steady, the cases that push it down. The post script
+(cadphlog.stagecapture) takes each capture edge (SMP falling), the input 5 ns before it and the
+digit in the hold that follows, and prints how far that digit's residue I^2 / (Imin 4^d) leaves
+Imin .. 16 Imin (Imin = IB/4), beyond what any digit leaves (range_excess_pct, row limit 0), and
+the least time between the comparators' last output crossing and the capture edge in the periods
+where one digit alone is right (settle_margin_ns).
+
+`signoff sim signoff/cph_stage.toml stage_digits --corner C --out runs/sd_C` (extracted, 84
+captures a corner, about 6 minutes on one thread), 2026-12-24:
+
+| Corner | IB (nA) | range_excess_pct | settle_margin_ns |
+|---|---|---|---|
+| tt | 398 | 0 | 372 |
+| ss_cold | 326 | 0 | 291 |
+| ff_hot | 516 | 0 | 363 |
+| ff_hot_rhigh (ff, 1.98 V, 70 C, high R and C) | 384 | 0 | 334 |
+
+Waveforms looked at (hand decks of the same bench, runs/dg): G, OL, CL and S of the IL comparator at
+the crossing. At 175 nA steady G stays on its low side through the sample start (it moves by a few
+tens of mV); at 190 nA after 1.45 uA and at 111 nA after 700 nA, OL stays high for up to 166 ns while
+the copier and the comparator follow the new input, G is back on its low side by 200 ns, rings about
+its low level (0.6 .. 1.0 V) until about 350 ns and is steady at the edge. In the tt channel (extracted stages, by hand, runs/half_tt) pH 4.25, 4.5, 4.75
+and 5.5 give 62, 68, 74 and 93 against 61.5, 68, 74.5 and 94 on the line through the pH 4 and pH 10
+codes of the CI run (55, 211).
+
 ## The transfer bench on the machine
 
 The channel decks use ngspice's KLU sparse solver: on the extracted channel at tt, pH 7, it gave
@@ -69,8 +104,9 @@ The transfer bench (python/cadphlog/transfer.py) runs its seven pH points as sev
 processes, one thread each. The sign-off tool may start it at several corners at once, so the
 bench takes an exclusive lock (build/transfer.lock) around its seven runs: one corner's runs at a
 time, each with a core of its own; .ci/run gives the tool three jobs (`signoff run -j 3`), so the
-other benches go on beside it. In the clean-clone CI run of 2026-12-22 each pH run took 168 to
-240 s (limit 300 s) and the whole of CI 1256 s.
+other benches go on beside it. The runs have no time limit of their own (the sign-off tool's
+`minutes` bounds the bench): with the extracted stage and the machine full, a pH run takes 337 to
+459 s at tt (runs/tr_tt and runs/half_tt, 2026-12-24), over the plan's 300 s (DR13).
 
 ### Operating point of the channel decks
 

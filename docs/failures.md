@@ -407,3 +407,32 @@ Runs and figures: [design-notes-ctrl.md](design-notes-ctrl.md).
   Fix: both cells went back to the versions whose channel runs settle at every corner (commit
   ca6c66c, runs trG_tt, trG_ss, trG_ff); the two changes stay recorded (design-notes-frontend.md,
   design-notes-signal.md). The cause itself stays open (square_step, DR7).
+
+## Digits captured far below IL in the drawn stage (2026-12-24)
+
+- **The drawn stage of commit 9e5daf3 captured d = 1 for inputs well below IL.** On
+  benches/stage_digits.sp (row stage_digits: the extracted stage as stage 1 with cph_bias and
+  cph_clkgen, inputs scaled by IB/400 nA), that commit's cells gave 70.3 % at tt (192 and 197 nA
+  after a 1.45 uA sample taken as 1; 109 nA after 825 .. 900 nA taken as 1) and 60.2 % at the
+  resistor crossing (ff, 1.98 V, 70 C, high R and C: every input from 126 to 196 nA after a high
+  sample taken as 1). Cause: at each sample start the copier's switching and the previous held current
+  throw the IL comparator's G toward the "1" side; with 46.5 fF of wiring on G and 58.2 fF on the
+  followers' source S, slewed by one 150 nA sink unit, G had not come back when the flip-flop took
+  OL (hand runs of the bench on those cells at the crossing: G at 1.1 V, OL high at the edge, 190 nA
+  steady). Why no bench saw it: the stage bench drove only 80 nA, 400 nA and 1.3 uA from an ideal IB, the
+  decide bench has no copier, and the transfer bench converts only whole pH points. Fix: the
+  comparator as drawn now (gain nodes drawn short: G 11.1 fF, S 10.0 fF of wiring; two NBI units in
+  each inverter sink) with the redrawn copier: 0 % at tt, ss_cold, ff_hot and the crossing, every
+  output that decides a digit settled 291 ns or more before its capture edge. The bench and its
+  row stay.
+
+## A channel run stopped by a clock limit (CI, 2026-12-23)
+
+- **CI failed: one of the seven tt runs of the transfer bench gave no result** ("1 of 7 runs
+  failed"; the whole CI took 3122 s against 2585 s in the run before on the same cells). Cause: not
+  read (the run's log was not kept); the likeliest is the bench's own limit of 10 minutes of wall
+  clock a pH run, since with the extracted stage and the machine full a run takes 337 to 459 s here
+  (runs/tr_tt, runs/half_tt) and more on a slower or busier machine. Fix: the project's own code sets
+  no time limit on a simulation (transfer runs, the model's block runs, the replay and control
+  benches, the tables); the sign-off tool's `minutes` bounds each bench, 60 for the two transfer
+  benches, which wait on one lock.

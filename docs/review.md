@@ -34,6 +34,7 @@ whole-channel figures of the present design come from the CI run named in the RE
 | DR18 | loop devices of 200 um^2 fail the squarer mismatch row | square_mismatch (30 samples) and power on the same netlist | open: the loop stays W/L 50/0.5 (25 um^2), 30 of 30 outside (3.5 to 11.2 %); larger loops did not settle in the stage (DR5). Stage power 26.2 uW schematic, 28.7 uW extracted at tt (row stage_power, budget 33 uW; st7s_tt, st7_tt). Fourth pass: the plan's 558 / 1,116 um^2 (sigma 0.67 %) tried in a split loop; no helper settles it within the power (DR5); the cell is unchanged. Kept cell extracted: 30 of 30 outside (3.51 to 11.16 %) at tt |
 | DR19 | the squarer's input branch held three drops | .op margins of the stage at 1.62 V, 0 C, full scale; square and transfer at ss_cold | partly: native followers; the IIN port is 1.37 V at ss_cold full scale (1.47 V before) against 1.17 V; the copier's leg keeps its current there (stage bench right at ss_cold). Fourth pass: the split loop keeps the port at 1.17 / 1.18 V at ss_cold, 1.6 / 1.83 uA (at the limit), not kept (DR5) |
 | DR20 | Isq legs of one lvt unit carried about 2 % sigma a ratio | fixed-seed 30-sample run of the Isq legs; the sampled ratios through the model's DNL | run: pfet_01v8 units in strong inversion (cph_isq); sigma/mean 0.166 / 0.111 % schematic, 0.238 / 0.118 % extracted (tt, 30 samples), against 0.25 %: met; systematic ratios 3.9998 at tt (within 0.5 %: met). Each sample's ratios through the model's DNL, other stage terms ideal (isq post script, rows isq_dnl_max, isq_dnl_min, isq_missing_codes): isq_dnl_max 0.016 .. 0.144 LSB, isq_dnl_min -0.142 .. -0.015 LSB, no missing code in any of 30 samples (`signoff sim signoff/cadphlog.toml isq --corner tt -j 1`, 2026-12-23 04:40 UTC, model with the extracted legs' ratios): met |
+| R3-1 | digits captured far below IL (the sampling kick on the drawn IL comparator) | stage_digits (cph_stage), four corners with the high-R crossing | met: 0 % at each, outputs settled 291 ns or more before capture; the cells of 9e5daf3 gave 70.3 % (tt), 60.2 % (crossing) |
 
 ## Out of range (pH 2 and pH 12)
 
@@ -66,7 +67,12 @@ settings). All schematic, 2026-12-22/23.
 | cph_readout (clamp, pm at pH 4 / 7 / 10, at least 55 deg) | 87.7 / 89.5 / 90.3 | 89.6 / 91.0 / 92.6 | 85.3 / 90.6 / 93.3 | 86.7 / 90.4 / 91.6 | met (loop gain at pH 4 falls to 25 dB at 1.62 V, 70 C) |
 | cph_comparator (decide, 100 ns) | 63.9 / 61.4 / 34.2 / 32.8 ns, state check fails | 80.5 / 70.0 / 44.9 / 37.3 ns, state check fails | not run | not run | as at the corners: the row is pending (decision) |
 | cph_squarer (square, 3 %) | 5.15 % (step 2.98 %) | 4.62 % (step 2.44 %) | no kit resistor in the bench | | as at the corners: pending |
-| cph_stage (stage, 0.3 %) | 0.48 % | 0.30 % | no kit resistor in the bench | | missed: the load copier's hold drift at about 70 nA (pending with stage_settle) |
+| cph_stage (stage, 0.3 %; stage_digits, 0 %) | 0.48 % | 0.30 % | not run | 0.257 %, digits 0 % (1.98 V, 70 C; the corner ff_hot_rhigh of cph_stage.toml, extracted, 2026-12-24) | missed at ff 1.62 V 70 C: the load copier's hold drift at about 70 nA (pending with stage_settle) |
+
+The whole channel at ff, 1.98 V, 70 C, high R and C (extracted stages, by hand with the transfer
+bench and the kit's corner files, runs/ffr_ch, 2026-12-24): codes 71, 92, 116, 137, 159, 182, 203
+for pH 4 to 10, 1 LSB after the two-point correction, every run settled, the first code after a
+step to the far end within 2 LSB.
 
 The startup and clkgen crossings that were not run through the sign-off tool used a by-hand
 deck with the kit's corner files (the header the transfer bench writes for runs by hand) and a

@@ -83,6 +83,10 @@ and greatest figure: the datasheet's table.
 | drawn stage: DRC (Magic, KLayout), LVS (netgen), extraction | **clean, match** (cph_stage 289 devices, and its four drawn cells) | | | layout |
 | transfer_2msps (stretch, 2 MS/s, tt) | 3.33 LSB (first figure; the stretch goal is 2 LSB) | | | extracted stages |
 
+Code figures come from noiseless transient runs: random noise is not included and has not been
+estimated. Codes converted soon after power-up are wrong while the Isq arrays' diode nodes settle;
+the time to the first valid code has not been measured.
+
 Planted faults, all caught in run CI: an Isq unit wired to the wrong leg (isq_ratio_lo), a D1 unit of
 the Isq array wired to IREF (the model's dnl_max), the control reading a digit pair as binary
 (ctrl_bench), and a gate landing too close in the layout script (DRC).

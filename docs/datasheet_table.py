@@ -17,7 +17,8 @@ ROOT = Path(__file__).resolve().parents[1]
 NETLIST = {
     "transfer": "extracted stages", "transfer2": "extracted stages", "rejection": "extracted stages",
     "decide": "extracted", "offset": "extracted", "square": "extracted", "isq": "extracted",
-    "stage": "extracted", "clamp": "schematic", "startup": "schematic", "clkgen": "schematic",
+    "stage": "extracted", "stage_digits": "extracted stage (bias, clock generator schematic)",
+    "clamp": "schematic", "startup": "schematic", "clkgen": "schematic",
     "dnl": "model", "ctrl": "RTL, Icarus", "flow": "routed, OpenROAD",
 }
 MODEL_ROWS = {"isq_dnl_max", "isq_dnl_min", "isq_missing_codes", "model_agreement"}

@@ -52,6 +52,7 @@ VLEV lev 0 PWL(
 + 81.196u 0.11 82.195u 0.11 82.196u 0.9 83.195u 0.9 83.196u 0.9 84.300u 0.9
 + )
 BIN vdd nd I = v(lev) * 1e-6 * i(VMIB) / 400e-9
+* the previous stage's kind of output: a cascoded nfet sink (the stage bench's)
 XN1 nd nd 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XN2 ns nd 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 VCN vcn 0 1.0

@@ -65,20 +65,14 @@ def test_missing_section_fails(section):
         flow.corner_slacks(text)
 
 
-def test_section_without_slack_fails():
-    text = corners_text().replace("488.7654   slack (MET)", "488.7654   slack")
-    with pytest.raises(FlowReportError):
-        flow.corner_slacks(text)
-
-
-def test_sign_against_its_word_fails():
-    text = corners_text().replace("-0.0312   slack (VIOLATED)", "-0.0312   slack (MET)")
-    with pytest.raises(FlowReportError):
-        flow.corner_slacks(text)
-
-
-def test_path_of_the_other_corner_fails():
-    text = corners_text().replace("Path Type: max\nCorner: fast", "Path Type: max\nCorner: slow")
+@pytest.mark.parametrize("old, new", [
+    ("488.7654   slack (MET)", "488.7654   slack"),  # a section without its slack word
+    ("-0.0312   slack (VIOLATED)", "-0.0312   slack (MET)"),  # a sign against its word
+    ("Path Type: max\nCorner: fast", "Path Type: max\nCorner: slow"),  # a path of the other corner
+])
+def test_garbled_section_fails(old, new):
+    text = corners_text().replace(old, new)
+    assert text != corners_text()
     with pytest.raises(FlowReportError):
         flow.corner_slacks(text)
 
